@@ -15,7 +15,7 @@ CORNER ?= tt
 
 .PHONY: all setup netlist logic test pytest signoff wake clean record-startup-skew record-drift-ratio record-mismatch-terms record-ramp
 
-all: netlist logic
+all: netlist logic $(BUILD)/bgr/bgr.spice
 
 # SETUP
 # Debian and PyPI packages, installed once per checkout.
@@ -36,8 +36,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem $(BUILD)/home/.xschem
 	rm -f $(BUILD)/xschem/$*.spice.tmp
 	grep -q '^\.subckt $* ' $@
 
-$(BUILD)/xschem $(BUILD)/home/.xschem:
+$(BUILD)/xschem $(BUILD)/home/.xschem $(BUILD)/bgr:
 	mkdir -p $@
+
+# DRAWN CORE
+# The core's schematic for LVS and its own sign-off: the three leaves and the level that joins them.
+$(BUILD)/bgr/bgr.spice: $(BUILD)/xschem/bgr_core.spice $(BUILD)/xschem/bgr_amp.spice $(BUILD)/xschem/bgr_startup.spice spice/bgr.spice | $(BUILD)/bgr
+	cat $^ >$@
 
 # MAIN JOB
 # The wake bench at one corner, its figures and a plot of VREF and READY.
