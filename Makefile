@@ -13,7 +13,8 @@ LEAVES := bgr_core bgr_amp bgr_startup vref_filter vref_buf vref_decap
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist logic test pytest signoff wake clean record-startup-skew record-drift-ratio record-mismatch-terms record-ramp
+.PHONY: all setup netlist logic test pytest signoff wake clean record-startup-skew record-drift-ratio record-mismatch-terms record-ramp \
+  record-mismatch-corners record-crossings record-modes
 
 all: netlist logic $(BUILD)/bgr/bgr.spice
 
@@ -64,10 +65,41 @@ record-drift-ratio: netlist
 record-mismatch-terms: netlist
 	CORES=$(CORES) bash tools/bgr_runs.sh groups 40
 
-RAMP ?= 1e-3
+# Start-up and VREF spread over 40 seeds at the slow and fast corners.
+record-mismatch-corners: all
+	mkdir -p $(BUILD)/records
+	signoff sim signoff/tafra.toml startup --corner slow,fast --samples 40 -j $(CORES) | tee $(BUILD)/records/startup_seeds.txt
+	signoff sim signoff/tafra.toml mismatch --corner slow,fast --samples 40 -j $(CORES) | tee $(BUILD)/records/mismatch_corners.txt
+
+# Each block's shortest benches once at the crossed corners of tools/crossings.toml.
+CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_fastpassive_low_cold,ff_slowpassive_high_hot,sf_low_cold,fs_low_cold,sf_high_hot,fs_high_hot
+CROSSING_BENCHES ?= core_loop trip startup loop psrr line supply_ramp kick wake
+
+record-crossings: all
+	mkdir -p $(BUILD)/records
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim tools/crossings.toml $$bench --corner $(CROSSINGS) -j $(CORES) | tee $(BUILD)/records/crossings_$$bench.txt; \
+	done
+
+# Short power-down (mode 1), PD pulsed during a wake (mode 2) and a supply dip (mode 3).
+record-modes: all
+	mkdir -p $(BUILD)/records
+	signoff sim tools/records.toml modes --corner tt,slow --at mode=1,2,3 -j $(CORES) | tee $(BUILD)/records/modes.txt
+
+# The whole macro on a supply ramp with PD low, the clock and the kicks running, one corner a job.
+RAMP ?= 1e-4
+RAMP_STATES ?= zero
 
 record-ramp: all
-	$(PYTHON) tools/ramp_check.py --corner $(CORNER) --ramp $(RAMP) --seeds 1 --jobs 3
+	mkdir -p $(BUILD)/records
+	status=0; \
+	for corner in tt slow fast; do \
+	  $(PYTHON) tools/ramp_check.py --corner $$corner --ramp $(RAMP) --states $(RAMP_STATES) --seeds 1 \
+	    --work $(BUILD)/ramp/$$corner >$(BUILD)/records/ramp_$$corner.txt 2>&1 & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat $(BUILD)/records/ramp_tt.txt $(BUILD)/records/ramp_slow.txt $(BUILD)/records/ramp_fast.txt; \
+	exit $$status
 
 # SIGN-OFF AND TESTS
 pytest: setup all

@@ -3,6 +3,9 @@ Tafra kick settling with the filter short open
 .include ../spice/tafra_analog.spice
 .include kick_load.inc
 
+* Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
+.option klu
+
 * The operating point of the whole macro fails at the slow corner without a shunt on every node.
 .option rshunt=1e12
 

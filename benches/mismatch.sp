@@ -2,6 +2,9 @@ Tafra reference spread, settled from power-up
 
 .include ../spice/tafra_analog.spice
 
+* Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
+.option klu
+
 * SUPPLY RAMP AND CONTROLS
 * The filter short is held closed for the first 20 us, as the sequencer does, so that VF settles in a short run.
 vdd vdd 0 pwl(0 0 5u {vdd})

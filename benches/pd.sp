@@ -3,6 +3,9 @@ Tafra power-down current with the sequencer as kit gates
 .include ../build/gates/tafra_seq_gates.spice
 .include ../spice/tafra.spice
 
+* Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
+.option klu
+
 .param vref_start=0 vref_at_supply=0
 
 * SUPPLY, CLOCK AND POWER-DOWN

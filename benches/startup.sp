@@ -2,6 +2,9 @@ Tafra bandgap core start-up on a supply ramp
 
 .include ../spice/bgr.spice
 
+* Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
+.option klu
+
 .param ramp=1e-3
 .csparam ramp={ramp}
 

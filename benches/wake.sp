@@ -4,6 +4,9 @@ Tafra wake-up from power-down with the sequencer in d_cosim
 .include ../spice/tafra.spice
 .include kick_load.inc
 
+* Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
+.option klu
+
 .param reference=0
 .param release=0.2u
 

@@ -7,28 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import measure  # noqa: E402
 
-PERIOD = 50e-9
-VDD = 1.2
-
-
-def phase(time, start, high=25e-9, edge=0.2e-9):
-    """A kick phase: high for `high` from each period's start, with straight edges centred on it."""
-    local = np.mod(time - start + edge / 2, PERIOD)
-    rising = np.clip(local / edge, 0, 1)
-    falling = np.clip((local - high) / edge, 0, 1)
-    level = VDD * (rising - falling)
-    level[time < start - edge / 2] = 0
-    return level
-
-
-def kicked_vref(time, start, drops, recovery=8e-9, settled=0.6):
-    """VREF that steps down by drops[k] at the k-th kick and recovers to settled minus a fixed residue."""
-    vref = np.full_like(time, settled)
-    for index, drop in enumerate(drops):
-        kick = start + index * PERIOD
-        after = time >= kick
-        vref[after] -= drop * np.exp(-(time[after] - kick) / recovery) * (time[after] < kick + PERIOD)
-    return vref
+from synthetic import PERIOD, VDD, kicked_vref, phase  # noqa: E402
 
 
 def write(folder, name, columns):
@@ -46,7 +25,7 @@ def grid():
 
 def test_kick_known_answer(tmp_path, grid):
     start = 10 * PERIOD + 1e-9
-    drops = np.full(85, 3e-3)
+    drops = np.full(90, 3e-3)
     drops[0] = 3e-3 + 2e-3 * np.exp(40e-9 / 8e-9)  # first kick leaves 2 mV more at 40 ns
     vref = kicked_vref(grid, start, drops)
     write(tmp_path, "kick.txt", {"time": grid, "vref": vref, "phk": phase(grid, start)})
@@ -60,7 +39,7 @@ def test_kick_worst_in_both_orders(tmp_path, grid):
     start = 10 * PERIOD + 1e-9
     recovery = np.exp(40e-9 / 8e-9)
     for late, early in ((0.1e-3, 0.3e-3), (0.3e-3, 0.1e-3)):
-        drops = np.full(85, 3e-3)
+        drops = np.full(90, 3e-3)
         drops[20] += early * recovery
         drops[50] += late * recovery
         vref = kicked_vref(grid, start, drops)
@@ -70,14 +49,41 @@ def test_kick_worst_in_both_orders(tmp_path, grid):
 
 def test_kick_sign_of_first_residual(tmp_path, grid):
     start = 10 * PERIOD + 1e-9
-    drops = -np.full(85, 1e-3)  # a kick that pushes VREF up reads negative
+    drops = -np.full(90, 1e-3)  # a kick that pushes VREF up reads negative
     write(tmp_path, "kick.txt", {"time": grid, "vref": kicked_vref(grid, start, drops), "phk": phase(grid, start)})
     assert measure.kick(tmp_path)["first_residual_mv"] == pytest.approx(-np.exp(-5), rel=2e-3)
 
 
+def test_kick_slow_drift_against_the_settled_period(tmp_path, grid):
+    start = 10 * PERIOD + 1e-9
+    drops = np.full(90, 3e-3)
+    steps = np.zeros(90)
+    steps[:60] = 20e-6  # 20 uV a kick for 60 kicks, then settled
+    vref = kicked_vref(grid, start, drops, steps=steps)
+    write(tmp_path, "kick.txt", {"time": grid, "vref": vref, "phk": phase(grid, start)})
+    assert measure.kick(tmp_path)["err_mv"] == pytest.approx(1.2 - 0.02, rel=2e-3)
+
+
+def test_kick_that_never_settles_fails(tmp_path, grid):
+    start = 10 * PERIOD + 1e-9
+    drops = np.full(90, 3e-3)
+    vref = kicked_vref(grid, start, drops, steps=np.full(90, 20e-6))
+    write(tmp_path, "kick.txt", {"time": grid, "vref": vref, "phk": phase(grid, start)})
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.kick(tmp_path)
+
+
+def test_kick_settled_within_tolerance_passes(tmp_path, grid):
+    start = 10 * PERIOD + 1e-9
+    drops = np.full(90, 3e-3)
+    vref = kicked_vref(grid, start, drops, steps=np.full(90, 0.9e-6))  # 3.6 uV over the last five
+    write(tmp_path, "kick.txt", {"time": grid, "vref": vref, "phk": phase(grid, start)})
+    assert measure.kick(tmp_path)["err_mv"] == pytest.approx(1e3 * 0.9e-6 * 89, rel=2e-3)
+
+
 def test_kick_needs_sixty_kicks(tmp_path, grid):
-    start = 40 * PERIOD + 1e-9
-    write(tmp_path, "kick.txt", {"time": grid, "vref": kicked_vref(grid, start, np.full(40, 1e-3)), "phk": phase(grid, start)})
+    start = 41 * PERIOD + 1e-9
+    write(tmp_path, "kick.txt", {"time": grid, "vref": kicked_vref(grid, start, np.full(59, 1e-3)), "phk": phase(grid, start)})
     with pytest.raises(measure.MeasureError, match="fewer than 60"):
         measure.kick(tmp_path)
 
@@ -140,8 +146,78 @@ def test_wake_without_ready_fails(tmp_path, grid):
         measure.wake(tmp_path)
 
 
+def test_wake_reference_that_never_settles_fails(tmp_path, grid):
+    wake_tables(tmp_path, grid, release=0.2e-6, ready=1.0e-6, offset=0)
+    reference = np.linspace(0, 20 * PERIOD, 20 * 500 + 1)
+    drifting = kicked_vref(reference, 1e-9, np.full(20, 3e-3), steps=np.full(20, 10e-6))
+    write(tmp_path, "wake_ref.txt", {"time": reference, "vref": drifting, "phk": phase(reference, 1e-9)})
+    with pytest.raises(measure.MeasureError, match="reference run: VREF has not settled"):
+        measure.wake(tmp_path)
+
+
 def test_wake_needs_its_reference(tmp_path, grid):
     wake_tables(tmp_path, grid, release=0.2e-6, ready=1.0e-6, offset=0)
     (tmp_path / "wake_ref.txt").unlink()
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.wake(tmp_path)
+
+
+# MODE CHANGES
+
+def modes_tables(folder, pd_high, ready_high, supply=None, bumps=()):
+    """A mode-change record: PD and READY high over the given intervals, VREF kicked, bumps after READY."""
+    grid = np.linspace(0, 120 * PERIOD, 120 * 500 + 1)
+    start = 1e-9
+    drops = np.full(120, 3e-3)
+    vref = kicked_vref(grid, start, drops)
+    for when, size in bumps:
+        vref[(grid > when) & (grid < when + PERIOD)] += size
+    pd = np.zeros_like(grid)
+    for begin, end in pd_high:
+        pd[(grid >= begin) & (grid < end)] = VDD
+    ready = np.zeros_like(grid)
+    for begin, end in ready_high:
+        ready[(grid >= begin) & (grid < end)] = VDD
+    supply = np.full_like(grid, VDD) if supply is None else supply(grid)
+    write(folder, "modes.txt", {"time": grid, "vref": vref, "ready": ready, "pd": pd,
+                                "phk": phase(grid, start), "vdd": supply, "idd": np.full_like(grid, -0.5e-3)})
+    reference = np.linspace(0, 20 * PERIOD, 20 * 500 + 1)
+    write(folder, "wake_ref.txt", {"time": reference, "vref": kicked_vref(reference, start, drops[:20]),
+                                   "phk": phase(reference, start)})
+
+
+def test_modes_short_power_down(tmp_path):
+    modes_tables(tmp_path, pd_high=[(0, 0.2e-6), (1.0e-6, 1.2e-6)], ready_high=[(0.6e-6, 1.0e-6), (2.0e-6, 1)],
+                 bumps=[(2.5e-6 + 30e-9, 0.2e-3)])
+    figures = measure.modes(tmp_path)
+    assert figures["ready_us"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["err_mv"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["ready_falls"] == 1
+    assert figures["falls_after_ready"] == 0
+
+
+def test_modes_supply_dip(tmp_path):
+    def dip(grid):
+        return np.where((grid > 1.0e-6) & (grid < 1.5e-6), 1.0, VDD)
+    modes_tables(tmp_path, pd_high=[(0, 0.2e-6)], ready_high=[(0.6e-6, 1.05e-6), (2.3e-6, 1)], supply=dip)
+    figures = measure.modes(tmp_path)
+    assert figures["ready_us"] == pytest.approx(0.8, abs=2e-4)
+    assert figures["ready_falls"] == 1
+
+
+def test_modes_worst_bump_in_both_orders(tmp_path):
+    for first, second in ((0.1e-3, -0.3e-3), (-0.3e-3, 0.1e-3)):
+        modes_tables(tmp_path, pd_high=[(0, 0.2e-6)], ready_high=[(0.6e-6, 1)],
+                     bumps=[(2.0e-6 + 30e-9, first), (4.0e-6 + 30e-9, second)])
+        assert measure.modes(tmp_path)["err_mv"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_modes_ready_must_return(tmp_path):
+    modes_tables(tmp_path, pd_high=[(0, 0.2e-6), (1.0e-6, 1.2e-6)], ready_high=[(0.6e-6, 1.0e-6)])
+    with pytest.raises(measure.MeasureError, match="READY never rises after the last release"):
+        measure.modes(tmp_path)
+
+
+def test_modes_needs_its_table(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.modes(tmp_path)

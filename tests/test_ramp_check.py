@@ -7,55 +7,73 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import ramp_check  # noqa: E402
 
-TIME = np.linspace(0, 100e-6, 1001)
-SUPPLY = np.full_like(TIME, 1.2)
+from synthetic import PERIOD, VDD, kicked_vref, phase  # noqa: E402
+
+KICKS = 120
+TIME = np.linspace(0, KICKS * PERIOD, KICKS * 500 + 1)
+START = 1e-9
+DROPS = np.full(KICKS, 3e-3)
 
 
-def settling(offset_mv, tau=5e-6, start=10e-6):
-    """VREF that starts offset_mv away from 0.6 V and settles with time constant tau."""
-    return 0.6 + 1e-3 * offset_mv * np.exp(-np.clip(TIME - start, 0, None) / tau)
+def table(vref, ready_at, supply=None):
+    return {"time": TIME, "vref": vref, "ready": np.where(TIME >= ready_at, VDD, 0.0),
+            "vdd": np.full_like(TIME, VDD) if supply is None else supply, "phk": phase(TIME, START)}
 
 
-def ready_from(when):
-    return np.where(TIME >= when, 1.2, 0.0)
+def settling(offset_mv, tau=0.5e-6):
+    """Kicked VREF that starts offset_mv away from its settled period and settles with time constant tau."""
+    return kicked_vref(TIME, START, DROPS) + 1e-3 * offset_mv * np.exp(-TIME / tau)
+
+
+def sample(vref, when):
+    """VREF 40 ns after the first kick at or after the given time."""
+    kick = START + np.ceil((when - START) / PERIOD) * PERIOD
+    return float(np.interp(kick + 40e-9, TIME, vref))
 
 
 def test_known_answer():
     vref = settling(5.0)
-    figures = ramp_check.judge(TIME, vref, ready_from(20e-6), SUPPLY)
-    assert figures["ready_us"] == pytest.approx(20.0)
-    assert figures["error_at_ready_mv"] == pytest.approx(5.0 * np.exp(-2), rel=1e-6)
-    assert figures["worst_error_mv"] == pytest.approx(5.0 * np.exp(-2), rel=1e-6)
+    figures = ramp_check.judge(table(vref, ready_at=0.5e-6))
+    settled = sample(vref, TIME[-1] - PERIOD)
+    assert figures["ready_us"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["error_at_ready_mv"] == pytest.approx(1e3 * (sample(vref, 0.5e-6) - settled), rel=1e-4)
+    assert figures["error_at_ready_mv"] == pytest.approx(5.0 * np.exp(-(0.5e-6 + 41e-9) / 0.5e-6), rel=2e-2)
     assert not figures["passed"]
 
 
 def test_ready_after_settling_passes():
-    figures = ramp_check.judge(TIME, settling(5.0), ready_from(30e-6), SUPPLY)
-    assert figures["worst_error_mv"] == pytest.approx(5.0 * np.exp(-4), rel=1e-6)
+    figures = ramp_check.judge(table(settling(5.0), ready_at=2.5e-6))
+    assert figures["worst_error_mv"] < 0.5
     assert figures["passed"]
 
 
 def test_worst_error_of_either_sign_and_order():
     for first, second in ((0.3, -0.7), (-0.7, 0.3)):
-        vref = np.full_like(TIME, 0.6)
-        vref[(TIME > 40e-6) & (TIME < 41e-6)] += 1e-3 * first
-        vref[(TIME > 60e-6) & (TIME < 61e-6)] += 1e-3 * second
-        figures = ramp_check.judge(TIME, vref, ready_from(20e-6), SUPPLY)
+        vref = kicked_vref(TIME, START, DROPS)
+        vref[(TIME > 2.0e-6) & (TIME < 2.0e-6 + PERIOD)] += 1e-3 * first
+        vref[(TIME > 3.0e-6) & (TIME < 3.0e-6 + PERIOD)] += 1e-3 * second
+        figures = ramp_check.judge(table(vref, ready_at=0.2e-6))
         assert figures["worst_error_mv"] == pytest.approx(0.7, rel=1e-6)
         assert not figures["passed"]
 
 
 def test_ready_never_rises():
     with pytest.raises(ramp_check.CheckError, match="never rises"):
-        ramp_check.judge(TIME, settling(0.0), np.zeros_like(TIME), SUPPLY)
+        ramp_check.judge(table(settling(0.0), ready_at=1.0))
+
+
+def test_run_that_never_settles_fails():
+    vref = kicked_vref(TIME, START, DROPS, steps=np.full(KICKS, 10e-6))
+    with pytest.raises(ramp_check.CheckError, match="not settled"):
+        ramp_check.judge(table(vref, ready_at=0.2e-6))
 
 
 def test_missing_and_garbled_tables(tmp_path):
     with pytest.raises(ramp_check.CheckError, match="missing"):
         ramp_check.read_table(tmp_path / "ramp.txt")
-    (tmp_path / "ramp.txt").write_text("time v(vref) v(ready) v(vdd)\n0 0.6 0\n")
+    (tmp_path / "ramp.txt").write_text("time v(vref) v(ready) v(vdd) v(phk)\n0 0.6 0\n")
     with pytest.raises(ramp_check.CheckError):
         ramp_check.read_table(tmp_path / "ramp.txt")
-    (tmp_path / "ramp.txt").write_text("time v(vref) v(ready) v(vdd)\n" + "0 0.6 zero 1.2\n" * 20)
+    (tmp_path / "ramp.txt").write_text("time v(vref) v(ready) v(vdd) v(phk)\n" + "0 0.6 zero 1.2 0\n" * 20)
     with pytest.raises(ramp_check.CheckError):
         ramp_check.read_table(tmp_path / "ramp.txt")

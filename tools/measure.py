@@ -10,6 +10,8 @@ import numpy as np
 
 KICK_DELAY = 40e-9  # VREF is judged this long after each kick
 LEAST_KICKS = 60
+SETTLED_KICKS = 5  # the last kicks of a run that must agree
+SETTLED_TOLERANCE = 5e-6  # 1 % of the 0.5 mV kick limit
 
 
 class MeasureError(Exception):
@@ -72,16 +74,30 @@ def kick_times(table):
 
 # KICK
 
-def periodic_error(time, vref, edges, delay=KICK_DELAY):
-    """Largest VREF change, delay after a kick, from the same phase of the kick before.
+def settled_samples(time, vref, edges, delay=KICK_DELAY):
+    """VREF delay after each kick, and the last of them once the final kicks agree.
 
-    The first kick has no kicked period before it, so it is judged by first_residual alone.
+    A run whose last SETTLED_KICKS samples spread by more than SETTLED_TOLERANCE has not reached its
+    periodic steady state, so nothing can be judged against it.
     """
     edges = edges[edges + delay <= time[-1]]
-    if len(edges) - 1 < LEAST_KICKS:
-        raise MeasureError(f"only {max(len(edges) - 1, 0)} kicks can be judged, fewer than {LEAST_KICKS}")
+    if len(edges) < SETTLED_KICKS:
+        raise MeasureError(f"only {len(edges)} whole kicks, fewer than {SETTLED_KICKS}")
     samples = value_at(time, vref, edges + delay)
-    return np.max(np.abs(np.diff(samples)))
+    final = samples[-SETTLED_KICKS:]
+    spread = np.max(final) - np.min(final)
+    if spread > SETTLED_TOLERANCE:
+        raise MeasureError(f"VREF has not settled: its last {SETTLED_KICKS} kicks spread by "
+                           f"{1e3 * spread:.4f} mV, more than {1e3 * SETTLED_TOLERANCE:.4f} mV")
+    return edges, samples, samples[-1]
+
+
+def periodic_error(time, vref, edges, delay=KICK_DELAY):
+    """Largest distance of VREF, delay after each kick, from the same phase of the settled period."""
+    edges, samples, settled = settled_samples(time, vref, edges, delay)
+    if len(edges) < LEAST_KICKS:
+        raise MeasureError(f"only {len(edges)} kicks can be judged, fewer than {LEAST_KICKS}")
+    return np.max(np.abs(samples - settled))
 
 
 def first_residual(time, vref, edges, delay=KICK_DELAY):
@@ -117,13 +133,11 @@ def ready_time(table):
 
 def settled_reference(reference, delay=KICK_DELAY):
     """VREF delay after the reference run's last kick, and its change over that last period."""
-    time, vref = reference["time"], reference["vref"]
-    edges = kick_times(reference)
-    edges = edges[edges + delay <= time[-1]]
-    if len(edges) < 2:
-        raise MeasureError("the reference run has fewer than two whole kicks")
-    last, previous = value_at(time, vref, edges[-2:] + delay)
-    return last, last - previous
+    try:
+        _, samples, settled = settled_samples(reference["time"], reference["vref"], kick_times(reference), delay)
+    except MeasureError as error:
+        raise MeasureError(f"reference run: {error}") from None
+    return settled, samples[-1] - samples[-2]
 
 
 def wake(folder):
@@ -156,15 +170,58 @@ def wake(folder):
     }
 
 
+# MODE CHANGES
+
+def modes(folder):
+    """READY and VREF after the last PD release or supply recovery of a mode-change run."""
+    run = read_table(folder / "modes.txt", ["time", "vref", "ready", "pd", "phk", "vdd", "idd"])
+    reference = read_table(folder / "wake_ref.txt", ["time", "vref", "phk"])
+    time, vref, supply = run["time"], run["vref"], run["vdd"]
+    nominal = supply[0]
+    half = 0.5 * nominal
+
+    releases = crossings(time, run["pd"], half, rising=False)
+    if len(releases) == 0:
+        raise MeasureError("PD is never released")
+    events = list(releases)
+    lowest = supply.min()
+    if nominal - lowest > 0.05:
+        recoveries = crossings(time, supply, 0.5 * (lowest + nominal))
+        if len(recoveries) == 0:
+            raise MeasureError("the supply never recovers from its dip")
+        events.append(recoveries[-1])
+    last_event = max(events)
+
+    rises = crossings(time, run["ready"], half)
+    falls = crossings(time, run["ready"], half, rising=False)
+    final_rises = rises[rises > last_event]
+    if len(final_rises) == 0:
+        raise MeasureError("READY never rises after the last release")
+    ready = final_rises[0]
+
+    steady, _ = settled_reference(reference)
+    edges = kick_times(run)
+    judged = edges[(edges >= ready) & (edges + KICK_DELAY <= time[-1])]
+    if len(judged) < LEAST_KICKS:
+        raise MeasureError(f"only {len(judged)} kicks follow READY, fewer than {LEAST_KICKS}")
+    error = np.max(np.abs(value_at(time, vref, judged + KICK_DELAY) - steady))
+    return {
+        "ready_us": 1e6 * (ready - last_event),
+        "err_mv": 1e3 * error,
+        "ready_falls": float(np.sum((falls > rises[0]) & (falls < ready))),
+        "falls_after_ready": float(np.sum(falls > ready)),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["kick", "wake"])
+    parser.add_argument("bench", choices=["kick", "wake", "modes"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("no run folder: give --folder or set SIGNOFF_DIR")
     try:
-        figures = {"kick": kick, "wake": wake}[arguments.bench](Path(arguments.folder))
+        figures = {"kick": kick, "wake": wake, "modes": modes}[arguments.bench](Path(arguments.folder))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -10,12 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 LEAVES = ["bgr_core", "bgr_amp", "bgr_startup", "vref_filter", "vref_buf", "vref_decap"]
 STATE_BITS = 11  # sync, count, released, settled
 HOLD_MV = 0.5
-SETTLE_TIME = 15e-6  # simulated after the ramp
+SETTLE_TIME = 12e-6  # simulated after the ramp
 
 CORNERS = {
     "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "vdd": 1.2, "temp": 27},
@@ -27,11 +30,18 @@ BENCH = """\
 * SUPPLY RAMP
 vdd vdd 0 pwl(0 0 {ramp:g} {vdd})
 
-* CLOCK
-* The clock swings to the ramping supply, as the ADC's own clock tree would.
+* CLOCK AND KICK PHASES
+* They swing to the ramping supply, as the ADC's own clock tree and phase generator would.
 vphase phase 0 pulse(0 1 0 200p 200p 24.8n 50n)
 bclk clk_source 0 v = v(vdd) * v(phase)
 rclk clk_source clk 50
+vkickphase kick_phase 0 pulse(0 1 0.5n 200p 200p 21.8n 50n)
+bkick kick_source 0 v = v(vdd) * v(kick_phase)
+rkick kick_source kick_in 50
+vdumpphase dump_phase 0 pulse(1 0 25.5n 200p 200p 21.8n 50n)
+bdump dump_source 0 v = v(vdd) * v(dump_phase)
+rdump dump_source dump_in 50
+xk vdd 0 kick_in dump_in vref phk kick_load
 
 * MACRO WITH PD LOW
 rpd pd 0 1k
@@ -41,9 +51,9 @@ xdut vdd 0 pd clk vref ready tafra
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(vref) v(ready) v(vdd)
+save v(vref) v(ready) v(vdd) v(phk)
 tran 5n {stop:g}
-wrdata ramp.txt v(vref) v(ready) v(vdd)
+wrdata ramp.txt v(vref) v(ready) v(vdd) v(phk)
 .endc
 
 .end
@@ -101,19 +111,28 @@ def write_deck(folder, corner, library, ramp):
         f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
-        ".option reltol=1e-4 method=gear",
+        ".option reltol=1e-4 method=gear klu",
     ]
     for leaf in LEAVES:
         netlist = ROOT / "build/xschem" / f"{leaf}.spice"
         if not netlist.exists():
             raise CheckError(f"{netlist} is missing: run make netlist")
         lines.append(f".include {netlist}")
-    lines += [".include tafra_seq_cosim.spice", f".include {ROOT / 'spice/tafra.spice'}", ""]
+    lines += [".include tafra_seq_cosim.spice", f".include {ROOT / 'spice/tafra.spice'}", kick_load_cell(), ""]
     deck = "\n".join(lines) + BENCH.format(ramp=ramp, vdd=settings["vdd"], stop=ramp + SETTLE_TIME)
     (folder / "run.sp").write_text(deck)
 
     init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+
+
+def kick_load_cell():
+    """The ADC's sampling load from the kick bench, without that bench's fixed-swing sources."""
+    text = (ROOT / "benches/kick_load.inc").read_text()
+    start, end = text.find(".subckt kick_load"), text.find(".ends kick_load")
+    if start < 0 or end < 0:
+        raise CheckError("benches/kick_load.inc holds no kick_load cell")
+    return text[start:end + len(".ends kick_load")] + "\n"
 
 
 def simulate(folder):
@@ -127,35 +146,37 @@ def simulate(folder):
 
 # JUDGEMENT
 
-def judge(time, vref, ready, supply):
-    """READY may rise only once VREF is within HOLD_MV of its settled value, and must rise."""
+def judge(table):
+    """READY must rise, and VREF after every kick from then on must lie within HOLD_MV of the settled period."""
+    time, vref, ready, supply = table["time"], table["vref"], table["ready"], table["vdd"]
     final_supply = supply[-1]
-    asserted = ready > 0.5 * final_supply
-    if not asserted.any():
+    rises = measure.crossings(time, ready, 0.5 * final_supply)
+    if len(rises) == 0:
         raise CheckError("READY never rises")
-    settled = vref[-1]
-    first = int(np.argmax(asserted))
-    error = np.abs(vref[asserted] - settled) * 1e3
+    ready_time = rises[0]
+    try:
+        edges, samples, settled = measure.settled_samples(time, vref, measure.kick_times(table))
+    except measure.MeasureError as error:
+        raise CheckError(str(error)) from None
+    judged = samples[edges >= ready_time]
+    if len(judged) < measure.LEAST_KICKS:
+        raise CheckError(f"only {len(judged)} kicks follow READY, fewer than {measure.LEAST_KICKS}")
+    error = np.abs(judged - settled) * 1e3
     return {
-        "ready_us": time[first] * 1e6,
-        "supply_at_ready_v": supply[first],
-        "error_at_ready_mv": abs(vref[first] - settled) * 1e3,
+        "ready_us": ready_time * 1e6,
+        "supply_at_ready_v": float(np.interp(ready_time, time, supply)),
+        "error_at_ready_mv": float(error[0]),
         "worst_error_mv": float(error.max()),
-        "vref_v": settled,
+        "vref_v": float(settled),
         "passed": bool(error.max() <= HOLD_MV),
     }
 
 
 def read_table(path):
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, skiprows=1)
-    except ValueError as error:
-        raise CheckError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 10:
-        raise CheckError(f"{path} does not hold time, vref, ready and vdd")
-    return data.T
+        return measure.read_table(path, ["time", "vref", "ready", "vdd", "phk"])
+    except measure.MeasureError as error:
+        raise CheckError(str(error)) from None
 
 
 def run_case(work, corner, name, state, ramp):
@@ -165,7 +186,7 @@ def run_case(work, corner, name, state, ramp):
     run_folder.mkdir(exist_ok=True)
     write_deck(run_folder, corner, library, ramp)
     simulate(run_folder)
-    return judge(*read_table(run_folder / "ramp.txt"))
+    return judge(read_table(run_folder / "ramp.txt"))
 
 
 def main(argv=None):
@@ -173,12 +194,16 @@ def main(argv=None):
                                      "from several power-up states of the sequencer.")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--seeds", type=int, nargs="*", default=[1, 2, 3, 4])
+    parser.add_argument("--states", choices=["all", "zero"], default="all",
+                        help="zero runs only the sequencer's Verilator default state")
     parser.add_argument("--ramp", type=float, default=1e-3, help="supply ramp time in seconds")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--work", type=Path, default=ROOT / "build/ramp")
     arguments = parser.parse_args(argv)
 
     states = power_up_states(arguments.seeds)
+    if arguments.states == "zero":
+        states = states[:1]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {name: pool.submit(run_case, arguments.work, arguments.corner, name, state, arguments.ramp)
                    for name, state in states}
