@@ -2,6 +2,9 @@ Tafra supply rejection at VBG, VF and VREF
 
 .include ../spice/tafra_analog.spice
 
+* The operating point of the whole analog top level needs a shunt on every node.
+.option rshunt=1e12
+
 * SUPPLY WITH RIPPLE
 vsupply supply 0 {vdd} ac 1
 rsupply supply vdd 1

@@ -29,7 +29,8 @@ let ok_level = v(core_ok) - 0.5 * v(vdd) - 0.2
 meas tran t_ok when ok_level=0 rise=1
 meas tran vdd_ok_v find v(vdd) at=t_ok
 meas tran vref_ok find v(vref) at=t_ok
-meas tran vref_end find v(vref) at=$&ramp_time
+* VREF's final value is taken 10 us after the ramp, once the ramp's displacement currents have gone.
+meas tran vref_end find v(vref) at=$&t_end
 meas tran ok_min min ok_level from=$&t_ok to=$&t_end
 let err_mv = 1e3 * abs(vref_ok - vref_end)
 let t_ok_us = 1e6 * t_ok
