@@ -31,7 +31,9 @@ meas tran vdd_ok_v find v(vdd) at=t_ok
 meas tran vref_ok find v(vref) at=t_ok
 * VREF's final value is taken 10 us after the ramp, once the ramp's displacement currents have gone.
 meas tran vref_end find v(vref) at=$&t_end
-meas tran ok_min min ok_level from=$&t_ok to=$&t_end
+* A dip is looked for from 1 us after the rise, clear of the edge itself.
+let t_after = t_ok + 1e-6
+meas tran ok_min min ok_level from=$&t_after to=$&t_end
 let err_mv = 1e3 * abs(vref_ok - vref_end)
 let t_ok_us = 1e6 * t_ok
 let vref_end_v = vref_end
