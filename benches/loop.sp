@@ -1,5 +1,7 @@
 Tafra buffer loop gain with bench decoupling
 
+.include ../spice/bgr.spice
+
 .param cdec=100p
 .param cside='sqrt(cdec/1.5e-3)'
 
@@ -7,27 +9,27 @@ Tafra buffer loop gain with bench decoupling
 vdd vdd 0 {vdd}
 vlow low 0 0
 rpd low pd 1k
-xpdb pdb pd vdd 0 sg13g2_inv_1
+xpdb pdb pd vdd 0 sg13g2_inv_2
+xpdi pdi pdb vdd 0 sg13g2_inv_2
 xshb shb pd vdd 0 sg13g2_inv_1
 xsh sh shb vdd 0 sg13g2_inv_1
 
-* BIAS CURRENT
-* IBUF follows 1/R, so the bench takes 0.6 V across an rppd and mirrors it into IBIAS.
-vset set 0 0.6
-xrset set sense 0 rppd w=0.5u l=233u b=0 m=1
-vsense sense 0 0
-fcopy pgate 0 vsense 1
-xpd pgate pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
-xpo ibias pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
-
-* INPUT THROUGH THE FILTER
-vbg core 0 0.6
-xr3 core vbg 0 rppd w=0.5u l=66.6u b=0 m=1
+* CORE AND FILTER
+* The buffer takes its bias current and input from the real core, so both follow the corner as in the macro.
+xbgr vdd 0 pdi pdb vbg ibuf core_ok bgr
 xflt vdd 0 vbg vf sh shb vref_filter
 
 * BUFFER AND DECOUPLING
-xdut vdd 0 pd pdb vf fb ibias vref vref_buf
+xdut vdd 0 pdi pdb vf fb ibuf vref vref_buf
 xcdec vref 0 cap_cmim w={cside} l={cside} m=1
+
+* WIRE LOADS
+xwvbg vbg 0 cparasitic c=20f
+xwvf vf 0 cparasitic c=30f
+xwibuf ibuf 0 cparasitic c=40f
+
+* The operating point of the core and buffer fails at the slow corner without a shunt on every node.
+.option rshunt=1e12
 
 * TIAN PROBE
 * The voltage source keeps FB at VREF for the operating point and both injections share it.
@@ -37,6 +39,12 @@ iprobe 0 vref dc 0 ac 0
 .control
 save all @n.xdut.xm7.nsg13_lv_nmos[gm] @c.xdut.xc1.c1[capacitance] @n.xdut.xm12.nsg13_lv_pmos[gm] @n.xdut.xm15.nsg13_lv_nmos[gds] @n.xdut.xm15.nsg13_lv_nmos[vgs] @n.xdut.xm15.nsg13_lv_nmos[vth] @n.xdut.xm15.nsg13_lv_nmos[vds]
 op
+
+* OPERATING POINT
+let vref_v = v(vref)
+let vbg_v = v(vbg)
+echo "vref_v = $&vref_v"
+echo "vbg_v = $&vbg_v"
 
 * NULLING RESISTOR AT THE OPERATING POINT
 let gm2 = @n.xdut.xm12.nsg13_lv_pmos[gm]
@@ -57,10 +65,10 @@ let gbw_mhz = 1e-6*@n.xdut.xm7.nsg13_lv_nmos[gm]/(2*pi*@c.xdut.xc1.c1[capacitanc
 echo "gbw_mhz = $&gbw_mhz"
 
 * LOOP GAIN
-ac dec 100 1k 1g
+ac dec 100 1 1g
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 100 1k 1g
+ac dec 100 1 1g
 let v1 = ac1.v(vref)
 let i1 = ac1.i(vprobe)
 let v2 = ac2.v(vref)
