@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=IBIAS}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=tail_switch}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-T {tail 110 uA, sets GBW for 28 dB supply rejection at ss 85 C} 840 60 0 0 0.2 0.2 {}
+T {tail 105 uA: GBW for 28 dB supply rejection at ss, 85 C} 840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=tail_switch}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=PDB}
@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l25 lab=fold_right}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=VF}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=VSS}
-T {gm1 0.6 mS} -60 320 0 0 0.2 0.2 {}
+T {gm1 0.58 mS} -60 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M8 l=0.3u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l30 lab=mirror}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l31 lab=fold_left}
 C {devices/lab_pin.sym} 320 260 0 1 {name=l32 lab=VDD}
-T {folded mirror, 75 uA; L 0.3u keeps the mirror pole high} 240 320 0 0 0.2 0.2 {}
+T {folded mirror, 71 uA; L 0.3u keeps the mirror pole high} 240 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=M9 l=0.3u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l34 lab=mirror}
@@ -69,19 +69,19 @@ C {devices/lab_pin.sym} 920 230 0 1 {name=l37 lab=fold_left}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l38 lab=pcas}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l39 lab=mirror}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l40 lab=VDD}
-T {cascode, 20 uA} 840 320 0 0 0.2 0.2 {}
+T {cascode, 19 uA} 840 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=M17 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l41 lab=fold_right}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l42 lab=pcas}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l43 lab=stage1}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l44 lab=VDD}
-T {cascode, drains stay VDD-referenced} 1140 320 0 0 0.2 0.2 {}
+T {both cascode drains follow VDD, so the sinks cancel} 1140 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=M20 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l45 lab=mirror}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l46 lab=ncas}
 C {devices/lab_pin.sym} 1520 290 0 1 {name=l47 lab=sink_left}
 C {devices/lab_pin.sym} 1520 260 0 1 {name=l48 lab=VSS}
-T {cascode, 20 uA} 1440 320 0 0 0.2 0.2 {}
+T {cascode, 19 uA} 1440 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M21 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l49 lab=stage1}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l50 lab=ncas}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 320 490 0 1 {name=l53 lab=sink_left}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l54 lab=IBIAS}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l55 lab=sink_left_switch}
 C {devices/lab_pin.sym} 320 520 0 1 {name=l56 lab=VSS}
-T {sink 20 uA} 240 580 0 0 0.2 0.2 {}
+T {sink 19 uA} 240 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M25 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l57 lab=sink_right}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l58 lab=IBIAS}
@@ -132,13 +132,13 @@ C {devices/lab_pin.sym} 620 750 0 1 {name=l81 lab=output_source}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l82 lab=stage1}
 C {devices/lab_pin.sym} 620 810 0 1 {name=l83 lab=VREF}
 C {devices/lab_pin.sym} 620 780 0 1 {name=l84 lab=VDD}
-T {gm2 4.2 mS; L 0.16u halves the line term of 0.13u at little headroom} 540 840 0 0 0.2 0.2 {}
+T {gm2 4.3 mS; L 0.16u cuts the VDD pull on Vsg for little headroom} 540 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 780 0 0 {name=M13 l=2u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 750 0 1 {name=l85 lab=VREF}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l86 lab=IBIAS}
 C {devices/lab_pin.sym} 920 810 0 1 {name=l87 lab=sink_switch}
 C {devices/lab_pin.sym} 920 780 0 1 {name=l88 lab=VSS}
-T {sink 460 uA} 840 840 0 0 0.2 0.2 {}
+T {sink 445 uA} 840 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M14 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=l89 lab=sink_switch}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l90 lab=PDB}
@@ -149,19 +149,19 @@ C {devices/lab_pin.sym} 1520 750 0 1 {name=l93 lab=stage1}
 C {devices/lab_pin.sym} 1480 780 0 0 {name=l94 lab=rz_gate}
 C {devices/lab_pin.sym} 1520 810 0 1 {name=l95 lab=zero}
 C {devices/lab_pin.sym} 1520 780 0 1 {name=l96 lab=VSS}
-T {Rz 12 kohm in triode, fingers as M18} 1440 840 0 0 0.2 0.2 {}
+T {Rz 11.8 kohm in triode, fingers as M18} 1440 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M18 l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l97 lab=rz_gate}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l98 lab=rz_gate}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l99 lab=stage1}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l100 lab=VSS}
-T {diode on the output gate, 1.2 uA} -60 1100 0 0 0.2 0.2 {}
+T {diode on the output gate, 1.1 uA} -60 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1040 0 0 {name=M19 l=0.3u w=0.47u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1010 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l102 lab=mirror}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l103 lab=rz_gate}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l104 lab=VDD}
-T {1/77 of M8; small so its Vsd squeeze costs little offset} 240 1100 0 0 0.2 0.2 {}
+T {1/77 of M8, small because its Vsd shrinks as VDD rises} 240 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1040 0 0 {name=M23 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l105 lab=stage1}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l106 lab=ncas}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 920 1270 0 1 {name=l133 lab=ncas}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l134 lab=ncas}
 C {devices/lab_pin.sym} 920 1330 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 920 1300 0 1 {name=l136 lab=VSS}
-T {ncas near 0.55 V} 840 1360 0 0 0.2 0.2 {}
+T {ncas near 0.58 V} 840 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M35 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 1 {name=l137 lab=startup_supply}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l138 lab=mirror}
@@ -226,4 +226,4 @@ T {Cc 1.8 pF} -60 1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1560 0 0 {name=R1 w=0.5u l=90u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 1530 0 1 {name=l147 lab=pcas_top}
 C {devices/lab_pin.sym} 300 1590 0 1 {name=l148 lab=pcas}
-T {0.25 V at 5 uA, so M8 and M9 keep 0.25 V} 240 1620 0 0 0.2 0.2 {}
+T {0.24 V at 5 uA keeps M8 and M9 saturated} 240 1620 0 0 0.2 0.2 {}
