@@ -13,9 +13,9 @@ LEAVES := bgr_core bgr_amp bgr_startup vref_filter vref_buf vref_decap
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist logic test pytest signoff wake clean record-startup-skew record-drift-ratio record-mismatch-terms record-ramp
+.PHONY: all setup netlist logic test pytest signoff wake clean gds extract check-npn layout-png record-startup-skew record-drift-ratio record-mismatch-terms record-ramp
 
-all: netlist logic $(BUILD)/bgr/bgr.spice
+all: netlist logic $(BUILD)/bgr/bgr.spice $(BUILD)/bgr/bgr.gds
 
 # SETUP
 # Debian and PyPI packages, installed once per checkout.
@@ -43,6 +43,34 @@ $(BUILD)/xschem $(BUILD)/home/.xschem $(BUILD)/bgr:
 # The core's schematic for LVS and its own sign-off: the three leaves and the level that joins them.
 $(BUILD)/bgr/bgr.spice: $(BUILD)/xschem/bgr_core.spice $(BUILD)/xschem/bgr_amp.spice $(BUILD)/xschem/bgr_startup.spice spice/bgr.spice | $(BUILD)/bgr
 	cat $^ >$@
+
+# DRAWN LAYOUT
+# Magic draws the core into a fresh folder, since it would load a stale bgr.mag in place of the script's cell.
+# Magic writes rppd without EXTBlock, which is added to the copy that sign-off reads.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+gds: $(BUILD)/bgr/bgr.gds
+
+$(BUILD)/bgr/bgr.gds: layout/bgr.tcl layout/extblock.py | $(BUILD)/bgr
+	rm -rf $(BUILD)/magic && mkdir -p $(BUILD)/magic
+	cd $(BUILD)/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bgr.tcl </dev/null >magic.log 2>&1
+	test -s $(BUILD)/magic/bgr.gds
+	$(KLAYOUT_PYTHON) layout/extblock.py $(BUILD)/magic/bgr.gds $@
+
+extract: $(BUILD)/extracted/bgr.spice
+
+$(BUILD)/extracted/bgr.spice: $(BUILD)/bgr/bgr.gds $(BUILD)/bgr/bgr.spice
+	signoff extract signoff/bgr.toml bgr
+
+# LVS merges parallel units, so the npn counts on each net are checked apart.
+check-npn: $(BUILD)/extracted/bgr.spice
+	$(PYTHON) tools/count_npn.py $<
+
+doc/bgr_layout.png: $(BUILD)/bgr/bgr.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
+
+layout-png: doc/bgr_layout.png
 
 # MAIN JOB
 # The wake bench at one corner, its figures and a plot of VREF and READY.
