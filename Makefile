@@ -65,7 +65,7 @@ $(BUILD)/extracted/bgr.spice: $(BUILD)/bgr/bgr.gds $(BUILD)/bgr/bgr.spice
 
 # LVS merges parallel units, so the npn counts on each net are checked apart.
 check-npn: $(BUILD)/extracted/bgr.spice
-	$(PYTHON) tools/count_npn.py $<
+	$(PYTHON) tools/count_npn.py $< --expect va,VSS=16 --expect xcore_ve,VSS=128 --expect xstart_det,VSS=1
 
 doc/bgr_layout.png: $(BUILD)/bgr/bgr.gds tools/layout_png.py
 	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
