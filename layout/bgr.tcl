@@ -42,73 +42,89 @@ proc terminal {net channel x y} {
 
 # MOS ROWS
 # name, finger width, length, fingers, drain, gate, source. Dummies tie all three to the body.
-set prow {
+# The cascode row sits above the mirror row, and the NMOS row below it.
+set cascode_row {
+    {MC1 10 1 45 VA VG P1}
+    {MC2 10 1 45 VB VG P2}
+    {MC3 10 1 45 VM3 VG P3}
+    {MLAC 10 1 7 VG ND LA}
+    {MLBC 10 1 7 ND ND LB}
+}
+
+set mirror_row {
     {MH 5 0.3 8 VR PD VDD}
     {MPG 1 0.3 1 VG PDB VR}
-    {DUM 11 4 1 VDD VDD VDD}
+    {DUM 9.165 4 1 VDD VDD VDD}
     {M4 8.5 4 1 IBUF VG VR}
-    {M5 8.5 4 1 NB VG VR}
-    {M1 11 4 1 VA VG VR}
-    {M2 11 4 1 VB VG VR}
-    {M3 11 4 1 VBG VG VR}
-    {M3 11 4 1 VBG VG VR}
-    {M2 11 4 1 VB VG VR}
-    {M1 11 4 1 VA VG VR}
-    {M1 11 4 1 VA VG VR}
-    {M2 11 4 1 VB VG VR}
-    {M3 11 4 1 VBG VG VR}
-    {M3 11 4 1 VBG VG VR}
-    {M2 11 4 1 VB VG VR}
-    {M1 11 4 1 VA VG VR}
-    {M1 11 4 1 VA VG VR}
-    {M2 11 4 1 VB VG VR}
-    {M3 11 4 1 VBG VG VR}
-    {M5 8.5 4 1 NB VG VR}
+    {M1 9.165 4 1 P1 VG VR}
+    {M2 9.165 4 1 P2 VG VR}
+    {M3 9.165 4 1 P3 VG VR}
+    {M3 9.165 4 1 P3 VG VR}
+    {M2 9.165 4 1 P2 VG VR}
+    {M1 9.165 4 1 P1 VG VR}
+    {M1 9.165 4 1 P1 VG VR}
+    {M2 9.165 4 1 P2 VG VR}
+    {M3 9.165 4 1 P3 VG VR}
+    {M3 9.165 4 1 P3 VG VR}
+    {M2 9.165 4 1 P2 VG VR}
+    {M1 9.165 4 1 P1 VG VR}
+    {M1 9.165 4 1 P1 VG VR}
+    {M2 9.165 4 1 P2 VG VR}
+    {M3 9.165 4 1 P3 VG VR}
+    {M3 9.165 4 1 P3 VG VR}
+    {M2 9.165 4 1 P2 VG VR}
+    {M1 9.165 4 1 P1 VG VR}
     {M4 8.5 4 1 IBUF VG VR}
-    {DUM 11 4 1 VDD VDD VDD}
-    {DUM 8.5 8 1 VDD VDD VDD}
-    {MLA 8.5 8 1 VG ND VR}
-    {MLB 8.5 8 1 ND ND VR}
-    {MLB 8.5 8 1 ND ND VR}
-    {MLA 8.5 8 1 VG ND VR}
-    {DUM 8.5 8 1 VDD VDD VDD}
+    {DUM 9.165 4 1 VDD VDD VDD}
+    {DUM 8.5 4 1 VDD VDD VDD}
+    {MLA 8.5 4 1 LA ND VR}
+    {MLB 8.5 4 1 LB ND VR}
+    {DUM 8.5 4 1 VDD VDD VDD}
+    {M5 8.5 2 1 NB VG VR}
     {M6 0.65 4 1 DET VG VR}
     {MDH 0.5 0.3 1 DET PDB VDD}
-    {MSE 2 0.3 1 NE PD VDD}
-    {MSD 4 1 1 SUP VBG NE}
-    {MHY 6 1 1 NH VBG NE}
-    {MHE 1 0.3 1 SUP OKB NH}
     {MBP1 0.5 0.13 1 DETB DET VDD}
     {MBP2 0.5 0.13 1 DETD DETB VDD}
-    {MIP 0.5 0.3 1 SUPB SUP VDD}
+    {MDT 2 0.5 1 DT PD VDD}
+    {MCLA 2 2 1 CO CD VDD}
+    {MCLB 2 2 1 CD CD VDD}
+    {MCP 0.5 0.13 1 CO PDB VDD}
+    {MIP 2 2 1 SUP CO VDD}
+    {MJP 0.5 0.13 1 SUPB SUP VDD}
     {MNP1 1 0.13 1 N1 PD VDD}
     {MNP2 1 0.13 1 N2 SUPB N1}
     {MNP3 1 0.13 1 CORE_OK DETD N2}
-    {MOP 0.5 0.13 1 OKB CORE_OK VDD}
 }
 
-set nrow {
+set nmos_row {
     {MNB 5 4 2 NB NB VSS}
     {MNBPD 0.5 0.3 1 NB PD VSS}
     {MT 5 4 2 NT NB VSS}
-    {DUM 20 10 1 VSS VSS VSS}
-    {MIA 20 10 1 VG TA NT}
-    {MIB 20 10 1 ND TB NT}
-    {MIB 20 10 1 ND TB NT}
-    {MIA 20 10 1 VG TA NT}
-    {DUM 20 10 1 VSS VSS VSS}
+    {DUM 10 10 1 VSS VSS VSS}
+    {MIA 10 10 1 VG TA NT}
+    {MIB 10 10 1 ND TB NT}
+    {MIB 10 10 1 ND TB NT}
+    {MIA 10 10 1 VG TA NT}
+    {MIA 10 10 1 VG TA NT}
+    {MIB 10 10 1 ND TB NT}
+    {MIB 10 10 1 ND TB NT}
+    {MIA 10 10 1 VG TA NT}
+    {DUM 10 10 1 VSS VSS VSS}
     {MST1 0.5 0.13 1 VG DET NTS}
     {MST2 0.5 0.13 1 NTS DET NS}
     {MSW 0.5 0.13 1 NS PDB VSS}
-    {MSK 1 4 1 SUP NB VSS}
-    {MSP 0.5 0.3 1 SUP PD VSS}
     {MBN1 0.5 0.13 1 DETB DET VSS}
     {MBN2 0.5 0.13 1 DETD DETB VSS}
-    {MIN 0.5 0.3 1 SUPB SUP VSS}
+    {MHS 2 0.13 1 H SUPB VSS}
+    {MCT 1 4 1 CT NB VSS}
+    {MCA 8 4 1 CO X CT}
+    {MCB 8 4 1 CD VBG CT}
+    {MIN 1 8 1 SUP NB VSS}
+    {MSP 0.5 0.3 1 SUP PD VSS}
+    {MJN 0.5 0.13 1 SUPB SUP VSS}
     {MNN1 0.5 0.13 1 CORE_OK PD VSS}
     {MNN2 0.5 0.13 1 CORE_OK SUPB VSS}
     {MNN3 0.5 0.13 1 CORE_OK DETD VSS}
-    {MON 0.5 0.13 1 OKB CORE_OK VSS}
 }
 
 # Generated devices are drawn without vias. Drain and source leave on M2 across the far gate pads,
@@ -169,12 +185,11 @@ proc draw_mos_row {row y} {
     }
 }
 
-# RESISTOR BLOCK
-# One unit rppd segment, 2 um by 9.87 um: R1 7 units, R2A and R2C 16, R2B and R2D 37, R3 30.
-# Each resistor is split in four runs, laid out as a mirror image about the block's centre.
+# RESISTORS
+# The core's resistors use one unit rppd segment, 2 um by 9.87 um: R1 7 units, R2A and R2C 16,
+# R2B and R2D 37, R3 30. Each is split in runs laid out as a mirror image about the block's centre.
 # A run is a list of resistor, units, first net, last net, and the side of its first head.
-set unit_length 9.87
-set runs {
+set core_runs {
     {R2B 9 TA r2b1 bottom} {R2D 9 TB r2d1 bottom} {R3 7 VBG r31 bottom}
     {R2A 4 VA r2a1 top} {R2C 4 VB r2c1 top} {R1 1 VB r11 bottom}
     {R2B 10 r2b1 r2b2 top} {R2D 10 r2d1 r2d2 top} {R3 8 r31 r32 top}
@@ -184,42 +199,51 @@ set runs {
     {R1 2 r13 VE top} {R2C 4 r2c3 TB top} {R2A 4 r2a3 TA top}
     {R3 7 r33 VSS top} {R2D 8 r2d3 VSS top} {R2B 8 r2b3 VSS top}
 }
-set end_dummies 2
 
-proc draw_resistors {y} {
-    global runs end_dummies unit_length
-    set count [expr {2 * $end_dummies}]
+# R4 only sets M3's drain voltage, so it is one segment of its own length.
+set r4_runs {
+    {R4 1 VM3 VBG bottom}
+}
+
+# The detector's divider: RT and RB are drawn as the straight segments that their bends model.
+set divider_runs {
+    {RT 20 DT X top} {RB 24 X H top} {RH 1 H VSS top}
+}
+
+# Heads without a channel on their side, and dummies, are tied to the guard ring (VSS).
+proc draw_resistors {width length runs dummies x y top bottom} {
+    set count [expr {2 * $dummies}]
     foreach run $runs {
         incr count [lindex $run 1]
     }
-    set cell [magic::gencell_makecell sg13g2::rppd w 2.0 l $unit_length nx $count bar 0]
+    set cell [magic::gencell_makecell sg13g2::rppd w $width l $length nx $count bar 0]
     set first [labelled $cell R1_0]
     set x0 [lindex $first 0]
     set head [lindex $first 1]
     set pitch [expr {[lindex [labelled $cell R1_1] 0] - $x0}]
     set ring [expr {abs([lindex [labelled $cell B] 1])}]
-    set centre [expr {-$x0 + 3.0}]
+    set centre [expr {$x - $x0 + $width / 2 + 1.0}]
     place $cell $centre $y
     set sign(top) 1
     set sign(bottom) -1
     set other(top) bottom
     set other(bottom) top
+    set channel(top) $top
+    set channel(bottom) $bottom
 
-    foreach side {top bottom} {
-        for {set k 0} {$k < $end_dummies} {incr k} {
-            foreach stripe [list $k [expr {$count - 1 - $k}]] {
-                set x [expr {$centre + $x0 + $stripe * $pitch}]
-                rect m1 [expr {$x - 0.3}] [expr {$y + $sign($side) * $head}] [expr {$x + 0.3}] [expr {$y + $sign($side) * $ring}]
+    for {set k 0} {$k < $dummies} {incr k} {
+        foreach stripe [list $k [expr {$count - 1 - $k}]] {
+            foreach side {top bottom} {
+                ring_tie [expr {$centre + $x0 + $stripe * $pitch}] [expr {$y + $sign($side) * $head}] [expr {$y + $sign($side) * $ring}]
             }
         }
     }
 
-    set stripe $end_dummies
+    set stripe $dummies
     foreach run $runs {
         lassign $run name units from to side
         set x [expr {$centre + $x0 + $stripe * $pitch}]
-        via v2 $x [expr {$y + $sign($side) * $head}] 0.29 0.29
-        terminal $from r$side $x [expr {$y + $sign($side) * $head}]
+        resistor_head $from $channel($side) $x [expr {$y + $sign($side) * $head}] [expr {$y + $sign($side) * $ring}]
         for {set k 1} {$k < $units} {incr k} {
             set side $other($side)
             set x [expr {$centre + $x0 + ($stripe + $k) * $pitch}]
@@ -227,15 +251,30 @@ proc draw_resistors {y} {
             rect m2 [expr {$x - $pitch}] [expr {$head_y - 0.145}] $x [expr {$head_y + 0.145}]
         }
         set side $other($side)
-        via v2 $x [expr {$y + $sign($side) * $head}] 0.29 0.29
-        terminal $to r$side $x [expr {$y + $sign($side) * $head}]
+        resistor_head $to $channel($side) $x [expr {$y + $sign($side) * $head}] [expr {$y + $sign($side) * $ring}]
         incr stripe $units
     }
 
-    set corner_x [expr {$centre + $x0 - 1.56}]
+    set corner_x [expr {$centre + $x0 - $width / 2 - 0.56}]
     via {v1 v2} $corner_x [expr {$y + $ring}]
-    terminal VSS rtop $corner_x [expr {$y + $ring}]
-    return [expr {$centre - $x0 + 3.0}]
+    terminal VSS $top $corner_x [expr {$y + $ring}]
+    return [expr {$centre - $x0 + $width / 2 + 1.0}]
+}
+
+proc ring_tie {x head ring} {
+    rect m1 [expr {$x - 0.3}] $head [expr {$x + 0.3}] $ring
+}
+
+proc resistor_head {net channel x y ring} {
+    if {$channel eq ""} {
+        if {$net ne "VSS"} {
+            error "$net has no channel on this side of the resistor block"
+        }
+        ring_tie $x $y $ring
+        return
+    }
+    via v2 $x $y 0.29 0.29
+    terminal $net $channel $x $y
 }
 
 # NPN ARRAY
@@ -359,13 +398,11 @@ proc draw_cap {size top bottom x y} {
 }
 
 # FLOORPLAN
-# Top to bottom: PMOS drain and source channel, PMOS row, gate channels, NMOS row, its channel,
-# the resistor block between its two channels, and the npn array with the capacitors.
+# Top to bottom: cascode row, mirror row and NMOS row, each between its drain-source channel and its
+# gate channel, then the resistor row between two channels, and the npn array with the capacitors
+# and the detector's divider under the last channel.
 set track_pitch 0.8
 set ports {VDD VSS PD PDB VBG IBUF CORE_OK}
-
-set pmos [mos_row $prow pmos VDD psd pg 1]
-set nmos [mos_row $nrow nmos VSS nsd ng -1]
 
 proc channel_nets {channel} {
     set nets {}
@@ -378,7 +415,7 @@ proc channel_nets {channel} {
 }
 
 proc tracks_needed {devices} {
-    set nets(sd) {}
+    set nets(sd) VDD
     set nets(gate) {}
     foreach device $devices {
         lassign $device name width length fingers drain gate source
@@ -387,59 +424,70 @@ proc tracks_needed {devices} {
         }
         if {[lsearch $nets(gate) $gate] < 0} { lappend nets(gate) $gate }
     }
-    return [list [expr {[llength $nets(sd)] + 1}] [llength $nets(gate)]]
+    return [list [llength $nets(sd)] [llength $nets(gate)]]
 }
 
-proc channel_height {count} {
-    return [expr {$count * $::track_pitch + 1.2}]
+proc run_nets {args} {
+    set nets VSS
+    foreach runs $args {
+        foreach run $runs {
+            lappend nets {*}[lrange $run 2 3]
+        }
+    }
+    return [llength [lsort -unique $nets]]
 }
-
-set resistor_nets [llength [lsort -unique [concat {*}[lmap run $runs {lrange $run 2 3}]]]]
-lassign [tracks_needed $prow] psd_count pg_count
-lassign [tracks_needed $nrow] nsd_count ng_count
 
 set y 0
-set channel_top(psd) $y
-set y [expr {$y - [channel_height $psd_count] - [lindex $pmos 1]}]
-set pmos_y $y
-set y [expr {$y - [lindex $pmos 1]}]
-set channel_top(pg) $y
-set y [expr {$y - [channel_height $pg_count]}]
-set channel_top(ng) $y
-set y [expr {$y - [channel_height $ng_count] - [lindex $nmos 1]}]
-set nmos_y $y
-set y [expr {$y - [lindex $nmos 1]}]
-set channel_top(nsd) $y
-set y [expr {$y - [channel_height $nsd_count]}]
-set channel_top(rtop) $y
-set y [expr {$y - [channel_height $resistor_nets] - 7.0}]
-set resistor_y $y
-set y [expr {$y - 7.0}]
-set channel_top(rbottom) $y
-set y [expr {$y - [channel_height $resistor_nets]}]
-set channel_top(arr) $y
-set y [expr {$y - [channel_height 8] - 1.0}]
-set array_top $y
+proc add_channel {name count from} {
+    global y channel_top stub_from track_pitch
+    set channel_top($name) $y
+    set stub_from($name) $from
+    set y [expr {$y - $count * $track_pitch - 1.2}]
+}
 
-draw_mos_row $pmos $pmos_y
-draw_mos_row $nmos $nmos_y
-set resistor_right [draw_resistors $resistor_y]
+proc add_row {devices kind body sd gate direction} {
+    global y
+    lassign [tracks_needed $devices] sd_count gate_count
+    set row [mos_row $devices $kind $body $sd $gate $direction]
+    set reach [lindex $row 1]
+    if {$direction > 0} {
+        add_channel $sd $sd_count below
+    } else {
+        add_channel $gate $gate_count below
+    }
+    set y [expr {$y - $reach}]
+    draw_mos_row $row $y
+    set y [expr {$y - $reach}]
+    if {$direction > 0} {
+        add_channel $gate $gate_count above
+    } else {
+        add_channel $sd $sd_count above
+    }
+}
+
+add_row $cascode_row pmos VDD csd cg 1
+add_row $mirror_row pmos VDD psd pg 1
+add_row $nmos_row nmos VSS nsd ng -1
+
+set count [run_nets $core_runs $r4_runs]
+add_channel rtop $count below
+set y [expr {$y - 9.5}]
+set right [draw_resistors 2.0 9.87 $core_runs 2 0 $y rtop rbottom]
+draw_resistors 2.0 15 $r4_runs 1 [expr {$right + 2.0}] $y rtop rbottom
+set y [expr {$y - 9.5}]
+add_channel rbottom $count above
+add_channel arr 12 below
+set array_top [expr {$y - 1.0}]
+
 lassign [draw_array 0 $array_top] array_right array_bottom
 draw_replica [expr {$array_right + 8.0}] [expr {$array_top - 3.78 - $array_pitch_y}]
-set cap_top [expr {$array_top - 1.0}]
-draw_cap 60 VR VG [expr {$array_right + 70.0}] [expr {$cap_top - 33.4}]
-draw_cap 8 VR DET [expr {$array_right + 25.0}] [expr {$cap_top - 7.4}]
+draw_cap 8 VR DET [expr {$array_right + 25.0}] [expr {$array_top - 8.4}]
+draw_cap 60 VR VG [expr {$array_right + 70.0}] [expr {$array_top - 34.4}]
+draw_resistors 1.0 50 $divider_runs 2 [expr {$array_right + 105.0}] [expr {$array_top - 28.0}] arr ""
 
 # TRACKS, STUBS AND SPINES
-# Channels above a row take stubs from below, channels below a row from above.
-set stub_from(psd) below
-set stub_from(pg) above
-set stub_from(ng) below
-set stub_from(nsd) above
-set stub_from(rtop) below
-set stub_from(rbottom) above
-set stub_from(arr) below
-
+# Channels above a row take stubs from below, channels below a row from above. Nets that reach
+# more than one channel, and the ports, get an M3 spine on the left.
 foreach channel [array names channel_top] {
     set index 0
     foreach net [channel_nets $channel] {
