@@ -186,18 +186,18 @@ proc draw_mos_row {row y} {
 }
 
 # RESISTORS
-# The core's resistors use one unit rppd segment, 2 um by 9.87 um: R1 7 units, R2A and R2C 16,
-# R2B and R2D 37, R3 30. Each is split in runs laid out as a mirror image about the block's centre.
+# The core's resistors use one unit rppd segment, 2 um by 7.985 um: R1 9 units, R2A and R2C 13,
+# R2B and R2D 53, R3 38. Each is split in runs laid out as a mirror image about the block's centre.
 # A run is a list of resistor, units, first net, last net, and the side of its first head.
 set core_runs {
-    {R2B 9 TA r2b1 bottom} {R2D 9 TB r2d1 bottom} {R3 7 VBG r31 bottom}
-    {R2A 4 VA r2a1 top} {R2C 4 VB r2c1 top} {R1 1 VB r11 bottom}
-    {R2B 10 r2b1 r2b2 top} {R2D 10 r2d1 r2d2 top} {R3 8 r31 r32 top}
+    {R2B 13 TA r2b1 bottom} {R2D 13 TB r2d1 bottom} {R3 9 VBG r31 bottom}
+    {R2A 3 VA r2a1 bottom} {R2C 3 VB r2c1 bottom} {R1 3 VB r11 bottom}
+    {R2B 14 r2b1 r2b2 top} {R2D 14 r2d1 r2d2 top} {R3 10 r31 r32 top}
     {R2A 4 r2a1 r2a2 top} {R2C 4 r2c1 r2c2 top} {R1 2 r11 r12 top}
     {R1 2 r12 r13 top} {R2C 4 r2c2 r2c3 top} {R2A 4 r2a2 r2a3 top}
-    {R3 8 r32 r33 top} {R2D 10 r2d2 r2d3 top} {R2B 10 r2b2 r2b3 top}
-    {R1 2 r13 VE top} {R2C 4 r2c3 TB top} {R2A 4 r2a3 TA top}
-    {R3 7 r33 VSS top} {R2D 8 r2d3 VSS top} {R2B 8 r2b3 VSS top}
+    {R3 10 r32 r33 top} {R2D 14 r2d2 r2d3 top} {R2B 14 r2b2 r2b3 top}
+    {R1 2 r13 VE top} {R2C 2 r2c3 TB top} {R2A 2 r2a3 TA top}
+    {R3 9 r33 VSS top} {R2D 12 r2d3 VSS top} {R2B 12 r2b3 VSS top}
 }
 
 # R4 only sets M3's drain voltage, so it is one segment of its own length.
@@ -472,7 +472,7 @@ add_row $nmos_row nmos VSS nsd ng -1
 set count [run_nets $core_runs $r4_runs]
 add_channel rtop $count below
 set y [expr {$y - 9.5}]
-set right [draw_resistors 2.0 9.87 $core_runs 2 0 $y rtop rbottom]
+set right [draw_resistors 2.0 7.985 $core_runs 2 0 $y rtop rbottom]
 draw_resistors 2.0 15 $r4_runs 1 [expr {$right + 2.0}] $y rtop rbottom
 set y [expr {$y - 9.5}]
 add_channel rbottom $count above
