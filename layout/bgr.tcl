@@ -207,7 +207,7 @@ set r4_runs {
 
 # The detector's divider: RT and RB are drawn as the straight segments that their bends model.
 set divider_runs {
-    {RT 20 DT X top} {RB 24 X H top} {RH 1 H VSS top}
+    {RT 18 DT X top} {RB 22 X H top} {RH 1 H VSS top}
 }
 
 # Heads without a channel on their side, and dummies, are tied to the guard ring (VSS).
