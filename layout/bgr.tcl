@@ -110,17 +110,18 @@ set nmos_row {
     {MIB 10 10 1 ND TB NT}
     {MIA 10 10 1 VG TA NT}
     {DUM 10 10 1 VSS VSS VSS}
-    {MST1 0.5 0.13 1 VG DET NTS}
-    {MST2 0.5 0.13 1 NTS DET NS}
+    {MST1 0.5 2 1 VG DET NTS}
+    {MST2 0.5 2 1 NTS DET NS}
     {MSW 0.5 0.13 1 NS PDB VSS}
     {MBN1 0.5 0.13 1 DETB DET VSS}
     {MBN2 0.5 0.13 1 DETD DETB VSS}
     {MHS 2 0.13 1 H SUPB VSS}
     {MCT 1 4 1 CT NB VSS}
     {MCA 8 4 1 CO X CT}
-    {MCB 8 4 1 CD VBG CT}
+    {MCB 8 4 1 CD VBGC CT}
     {MIN 1 8 1 SUP NB VSS}
     {MSP 0.5 0.3 1 SUP PD VSS}
+    {MSQ 0.5 0.13 1 SUP DETD VSS}
     {MJN 0.5 0.13 1 SUPB SUP VSS}
     {MNN1 0.5 0.13 1 CORE_OK PD VSS}
     {MNN2 0.5 0.13 1 CORE_OK SUPB VSS}
@@ -205,9 +206,10 @@ set r4_runs {
     {R4 1 VM3 VBG bottom}
 }
 
-# The detector's divider: RT and RB are drawn as the straight segments that their bends model.
+# The detector's divider and VBG filter: RT, RB and RBF are drawn as the straight segments that
+# their bends model.
 set divider_runs {
-    {RT 18 DT X top} {RB 22 X H top} {RH 1 H VSS top}
+    {RT 18 DT X top} {RB 22 X H top} {RH 1 H VSS top} {RBF 10 VBG VBGC top}
 }
 
 # Heads without a channel on their side, and dummies, are tied to the guard ring (VSS).
@@ -482,7 +484,8 @@ set array_top [expr {$y - 1.0}]
 lassign [draw_array 0 $array_top] array_right array_bottom
 draw_replica [expr {$array_right + 8.0}] [expr {$array_top - 3.78 - $array_pitch_y}]
 draw_cap 8 VR DET [expr {$array_right + 25.0}] [expr {$array_top - 8.4}]
-draw_cap 60 VR VG [expr {$array_right + 70.0}] [expr {$array_top - 34.4}]
+draw_cap 48 VR VG [expr {$array_right + 70.0}] [expr {$array_top - 28.4}]
+draw_cap 36 VBGC VSS [expr {$array_right + 215.0}] [expr {$array_top - 22.4}]
 draw_resistors 1.0 50 $divider_runs 2 [expr {$array_right + 105.0}] [expr {$array_top - 28.0}] arr ""
 
 # TRACKS, STUBS AND SPINES
