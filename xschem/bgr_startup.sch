@@ -80,14 +80,14 @@ C {devices/lab_pin.sym} 760 220 0 0 {name=l44 lab=PD}
 C {devices/lab_pin.sym} 800 250 0 0 {name=l45 lab=DT}
 C {devices/lab_pin.sym} 800 220 0 0 {name=l46 lab=VDD}
 T {divider off in power-down} 810 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RT w=1u l=50u model=rppd body=VSS spiceprefix=X b=19 m=1}
+C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RT w=1u l=50u model=rppd body=VSS spiceprefix=X b=17 m=1}
 C {devices/lab_pin.sym} 1040 190 0 0 {name=l47 lab=DT}
 C {devices/lab_pin.sym} 1040 250 0 0 {name=l48 lab=X}
-T {20 unit segments} 1070 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 220 0 0 {name=RB w=1u l=50u model=rppd body=VSS spiceprefix=X b=23 m=1}
+T {18 unit segments, trip 1.83 x VBG} 1070 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1300 220 0 0 {name=RB w=1u l=50u model=rppd body=VSS spiceprefix=X b=21 m=1}
 C {devices/lab_pin.sym} 1300 190 0 0 {name=l49 lab=X}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l50 lab=H}
-T {24 unit segments} 1330 260 0 0 0.15 0.15 {}
+T {22 unit segments} 1330 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1560 220 0 0 {name=RH w=1u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1560 190 0 0 {name=l51 lab=H}
 C {devices/lab_pin.sym} 1560 250 0 0 {name=l52 lab=VSS}
