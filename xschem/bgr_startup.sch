@@ -112,80 +112,94 @@ C {devices/lab_pin.sym} 280 440 0 0 {name=l64 lab=VSS}
 T {32 um2 pair for offset} 290 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=MCB l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 410 0 0 {name=l65 lab=CD}
-C {devices/lab_pin.sym} 500 440 0 0 {name=l66 lab=VBG}
+C {devices/lab_pin.sym} 500 440 0 0 {name=l66 lab=VBGC}
 C {devices/lab_pin.sym} 540 470 0 0 {name=l67 lab=CT}
 C {devices/lab_pin.sym} 540 440 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=MCLA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 410 0 0 {name=l69 lab=VDD}
-C {devices/lab_pin.sym} 760 440 0 0 {name=l70 lab=CD}
-C {devices/lab_pin.sym} 800 470 0 0 {name=l71 lab=CO}
-C {devices/lab_pin.sym} 800 440 0 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=MCLB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 410 0 0 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 1020 440 0 0 {name=l74 lab=CD}
-C {devices/lab_pin.sym} 1060 470 0 0 {name=l75 lab=CD}
-C {devices/lab_pin.sym} 1060 440 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 410 0 0 {name=l77 lab=VDD}
-C {devices/lab_pin.sym} 1280 440 0 0 {name=l78 lab=PDB}
-C {devices/lab_pin.sym} 1320 470 0 0 {name=l79 lab=CO}
-C {devices/lab_pin.sym} 1320 440 0 0 {name=l80 lab=VDD}
-T {CO high in power-down} 1330 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MIP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 410 0 0 {name=l81 lab=VDD}
-C {devices/lab_pin.sym} 1540 440 0 0 {name=l82 lab=CO}
-C {devices/lab_pin.sym} 1580 470 0 0 {name=l83 lab=SUP}
-C {devices/lab_pin.sym} 1580 440 0 0 {name=l84 lab=VDD}
-T {copy of MCLB, so the trip is at CO = CD} 1590 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 440 0 0 {name=MIN l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1840 410 0 0 {name=l85 lab=SUP}
-C {devices/lab_pin.sym} 1800 440 0 0 {name=l86 lab=NB}
-C {devices/lab_pin.sym} 1840 470 0 0 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 1840 440 0 0 {name=l88 lab=VSS}
-T {half the tail} 1850 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MSP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l89 lab=SUP}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l90 lab=PD}
-C {devices/lab_pin.sym} 20 690 0 0 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l92 lab=VSS}
-T {SUP low in power-down} 30 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MJP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 630 0 0 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 240 660 0 0 {name=l94 lab=SUP}
-C {devices/lab_pin.sym} 280 690 0 0 {name=l95 lab=SUPB}
-C {devices/lab_pin.sym} 280 660 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MJN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 630 0 0 {name=l97 lab=SUPB}
-C {devices/lab_pin.sym} 500 660 0 0 {name=l98 lab=SUP}
-C {devices/lab_pin.sym} 540 690 0 0 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 540 660 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=MNP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 760 660 0 0 {name=l102 lab=PD}
-C {devices/lab_pin.sym} 800 690 0 0 {name=l103 lab=N1}
-C {devices/lab_pin.sym} 800 660 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=MNP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 630 0 0 {name=l105 lab=N1}
-C {devices/lab_pin.sym} 1020 660 0 0 {name=l106 lab=SUPB}
-C {devices/lab_pin.sym} 1060 690 0 0 {name=l107 lab=N2}
-C {devices/lab_pin.sym} 1060 660 0 0 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=MNP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 630 0 0 {name=l109 lab=N2}
-C {devices/lab_pin.sym} 1280 660 0 0 {name=l110 lab=DETD}
-C {devices/lab_pin.sym} 1320 690 0 0 {name=l111 lab=CORE_OK}
-C {devices/lab_pin.sym} 1320 660 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 660 0 0 {name=MNN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 630 0 0 {name=l113 lab=CORE_OK}
-C {devices/lab_pin.sym} 1540 660 0 0 {name=l114 lab=PD}
-C {devices/lab_pin.sym} 1580 690 0 0 {name=l115 lab=VSS}
-C {devices/lab_pin.sym} 1580 660 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 660 0 0 {name=MNN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1840 630 0 0 {name=l117 lab=CORE_OK}
-C {devices/lab_pin.sym} 1800 660 0 0 {name=l118 lab=SUPB}
-C {devices/lab_pin.sym} 1840 690 0 0 {name=l119 lab=VSS}
-C {devices/lab_pin.sym} 1840 660 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MNN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l121 lab=CORE_OK}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l122 lab=DETD}
-C {devices/lab_pin.sym} 20 910 0 0 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 20 880 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/rppd.sym} 780 440 0 0 {name=RBF w=1u l=50u model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {devices/lab_pin.sym} 780 410 0 0 {name=l69 lab=VBG}
+C {devices/lab_pin.sym} 780 470 0 0 {name=l70 lab=VBGC}
+T {place at the core, so the comparator and its wiring kick VBGC, not VBG} 810 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 440 0 0 {name=CBF model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 410 0 0 {name=l71 lab=VBGC}
+C {devices/lab_pin.sym} 1040 470 0 0 {name=l72 lab=VSS}
+T {2 pF} 1070 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MCLA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 410 0 0 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 1280 440 0 0 {name=l74 lab=CD}
+C {devices/lab_pin.sym} 1320 470 0 0 {name=l75 lab=CO}
+C {devices/lab_pin.sym} 1320 440 0 0 {name=l76 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MCLB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 410 0 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 1540 440 0 0 {name=l78 lab=CD}
+C {devices/lab_pin.sym} 1580 470 0 0 {name=l79 lab=CD}
+C {devices/lab_pin.sym} 1580 440 0 0 {name=l80 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 440 0 0 {name=MCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1840 410 0 0 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 1800 440 0 0 {name=l82 lab=PDB}
+C {devices/lab_pin.sym} 1840 470 0 0 {name=l83 lab=CO}
+C {devices/lab_pin.sym} 1840 440 0 0 {name=l84 lab=VDD}
+T {CO high in power-down} 1850 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MIP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l86 lab=CO}
+C {devices/lab_pin.sym} 20 690 0 0 {name=l87 lab=SUP}
+C {devices/lab_pin.sym} 20 660 0 0 {name=l88 lab=VDD}
+T {copy of MCLB, so the trip is at CO = CD} 30 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=MIN l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 630 0 0 {name=l89 lab=SUP}
+C {devices/lab_pin.sym} 240 660 0 0 {name=l90 lab=NB}
+C {devices/lab_pin.sym} 280 690 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 280 660 0 0 {name=l92 lab=VSS}
+T {half the tail} 290 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MSP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 630 0 0 {name=l93 lab=SUP}
+C {devices/lab_pin.sym} 500 660 0 0 {name=l94 lab=PD}
+C {devices/lab_pin.sym} 540 690 0 0 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 540 660 0 0 {name=l96 lab=VSS}
+T {SUP low in power-down} 550 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=MSQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l97 lab=SUP}
+C {devices/lab_pin.sym} 760 660 0 0 {name=l98 lab=DETD}
+C {devices/lab_pin.sym} 800 690 0 0 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 800 660 0 0 {name=l100 lab=VSS}
+T {SUP low until the core is up, so the comparator starts on its rising trip} 810 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=MJP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 630 0 0 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 1020 660 0 0 {name=l102 lab=SUP}
+C {devices/lab_pin.sym} 1060 690 0 0 {name=l103 lab=SUPB}
+C {devices/lab_pin.sym} 1060 660 0 0 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=MJN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 630 0 0 {name=l105 lab=SUPB}
+C {devices/lab_pin.sym} 1280 660 0 0 {name=l106 lab=SUP}
+C {devices/lab_pin.sym} 1320 690 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1320 660 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 660 0 0 {name=MNP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 630 0 0 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 1540 660 0 0 {name=l110 lab=PD}
+C {devices/lab_pin.sym} 1580 690 0 0 {name=l111 lab=N1}
+C {devices/lab_pin.sym} 1580 660 0 0 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 660 0 0 {name=MNP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1840 630 0 0 {name=l113 lab=N1}
+C {devices/lab_pin.sym} 1800 660 0 0 {name=l114 lab=SUPB}
+C {devices/lab_pin.sym} 1840 690 0 0 {name=l115 lab=N2}
+C {devices/lab_pin.sym} 1840 660 0 0 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MNP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l117 lab=N2}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l118 lab=DETD}
+C {devices/lab_pin.sym} 20 910 0 0 {name=l119 lab=CORE_OK}
+C {devices/lab_pin.sym} 20 880 0 0 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=MNN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 850 0 0 {name=l121 lab=CORE_OK}
+C {devices/lab_pin.sym} 240 880 0 0 {name=l122 lab=PD}
+C {devices/lab_pin.sym} 280 910 0 0 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 280 880 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=MNN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 850 0 0 {name=l125 lab=CORE_OK}
+C {devices/lab_pin.sym} 500 880 0 0 {name=l126 lab=SUPB}
+C {devices/lab_pin.sym} 540 910 0 0 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 540 880 0 0 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 880 0 0 {name=MNN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 850 0 0 {name=l129 lab=CORE_OK}
+C {devices/lab_pin.sym} 760 880 0 0 {name=l130 lab=DETD}
+C {devices/lab_pin.sym} 800 910 0 0 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 800 880 0 0 {name=l132 lab=VSS}
