@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 1840 -30 0 0 {name=l29 lab=VR}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=l30 lab=ND}
 C {devices/lab_pin.sym} 1840 30 0 0 {name=l31 lab=LB}
 C {devices/lab_pin.sym} 1840 0 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=CC model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=CC model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l33 lab=VR}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l34 lab=OUT}
 T {dominant pole, returned to VR for supply rejection} 30 260 0 0 0.15 0.15 {}

@@ -36,13 +36,13 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l12 lab=PDB}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l13 lab=DET}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l14 lab=VDD}
 T {DET high in power-down} 810 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MST1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MST1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l15 lab=VG}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 lab=DET}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l17 lab=NT}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l18 lab=VSS}
-T {stacked, L 0.13u for low leakage} 1070 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MST2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked; L 2u limits the overshoot at wake-up} 1070 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MST2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l19 lab=NT}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l20 lab=DET}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l21 lab=NS}
