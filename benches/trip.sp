@@ -1,15 +1,12 @@
-Tafra supply detector trip points on a slow supply sweep
+Tafra supply detector trip points by DC sweep of the supply up and down
 
 .include ../spice/bgr.spice
 
 * SUPPLY AND CONTROLS
-* The supply powers up to 1.32 V, falls slowly through the falling trip and then rises through the
-* rising trip, so the detector keeps its state across the hysteresis.
-.param t_up=50u t_hold=30u t_slope=800u v_top=1.32 v_bottom=0.95
-.csparam t_start_down={t_up + t_hold}
-.csparam t_bottom={t_up + t_hold + t_slope}
-.csparam t_end={t_up + t_hold + 2 * t_slope}
-vsupply supply 0 pwl(0 0 {t_up} {v_top} {t_up + t_hold} {v_top} {t_up + t_hold + t_slope} {v_bottom} {t_up + t_hold + 2 * t_slope} {v_top})
+* One DC sweep of vpath takes the supply from 0.9 V up to 1.32 V and back down, so each point
+* continues from the one before and the detector keeps its state across the hysteresis.
+vpath path 0 0
+bsupply supply 0 v = 0.9 + 0.42 * (1 - abs(1 - v(path)))
 rsupply supply vdd 1
 vlow low 0 0
 rpd low pd 1k
@@ -30,18 +27,15 @@ xwvf vf 0 cparasitic c=30f
 xwibuf ibuf 0 cparasitic c=40f
 xwok ok 0 cparasitic c=10f
 
-* At some mismatch seeds the operating point that starts a falling DC sweep landed on a false
-* solution of the core, so the trip points come from a slow transient (0.46 mV/us).
-.option klu
-
+* A second DC sweep falling from 1.32 V started from a false operating point of the core at some
+* mismatch seeds, so both directions share one sweep.
 .control
 save v(vdd) v(ok) v(vbg)
-tran 0.5u $&t_end 0 0.5u
+dc vpath 0 2 1m
 let ok_frac = v(ok) / v(vdd)
-meas tran fall_v find v(vdd) when ok_frac=0.5 fall=last from=$&t_start_down to=$&t_bottom
-meas tran rise_v find v(vdd) when ok_frac=0.5 rise=last from=$&t_bottom to=$&t_end
-meas tran t_rise when ok_frac=0.5 rise=last from=$&t_bottom to=$&t_end
-meas tran vbg_rise_v find v(vbg) at=t_rise
+meas dc rise_v find v(vdd) when ok_frac=0.5 rise=last from=0 to=1
+meas dc vbg_rise_v find v(vbg) when ok_frac=0.5 rise=last from=0 to=1
+meas dc fall_v find v(vdd) when ok_frac=0.5 fall=last from=1 to=2
 let hysteresis_mv = (rise_v - fall_v) * 1e3
 print hysteresis_mv
 .endc
