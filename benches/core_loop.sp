@@ -2,6 +2,12 @@ Tafra bandgap core loop, broken at the error amplifier output
 
 .param vac=1 iac=0
 
+* The loop is broken between the amplifier output and the gate line, which the drawn core joins
+* in one net, so this bench runs the core's schematic leaves.
+.include ../build/xschem/bgr_core.spice
+.include ../build/xschem/bgr_amp.spice
+.include ../build/xschem/bgr_startup.spice
+
 * SUPPLY AND POWER-DOWN
 vdd vdd 0 {vdd}
 vlow low 0 0

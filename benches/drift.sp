@@ -2,6 +2,9 @@ Tafra reference drift from -20 to 85 C at 1.2 V
 
 .include ../spice/tafra_analog.spice
 
+* Sparse stalls on the extracted core's temperature sweep, so KLU solves, with a shunt on every node.
+.option klu rshunt=1e12
+
 * SUPPLY AND CONTROLS
 * The supply is held at 1.2 V at every corner because drift is specified at that voltage.
 vdd vdd 0 1.2
@@ -13,7 +16,9 @@ xdut vdd 0 pd fshort vref ok tafra_analog
 
 .control
 save v(vref) v(xdut.vbg)
-dc temp -20 85 1
+* The sweep starts hot because the operating point at the slow corner and -20 C does not converge
+* on the extracted core. Each colder point continues from the one before.
+dc temp 85 -20 -1
 let span = 105
 let vref = v(vref)
 let vbg = v(xdut.vbg)

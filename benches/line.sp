@@ -7,6 +7,8 @@ Tafra DC line regulation of VBG, the filter and the buffer
 
 * The operating point of the whole macro fails at the slow corner without a shunt on every node.
 .option rshunt=1e12
+* Sparse keeps a pivot order that stalls on the extracted core's HBT nodes, so KLU solves.
+.option klu
 
 * SUPPLY AND CONTROLS
 * The bench sets its own supply: the sweep runs from 1.32 V down to line_low whatever the corner's VDD.

@@ -31,6 +31,8 @@ xwibuf ibuf 0 cparasitic c=40f
 * The operating point of the core and buffer fails at the slow corner without a shunt on every node,
 * and its first direct Newton step reaches NaN at ss, -20 C with fast passives, so gmin stepping goes first.
 .option rshunt=1e12 noopiter
+* Sparse keeps a pivot order that stalls on the extracted core's HBT nodes, so KLU solves.
+.option klu
 
 * TIAN PROBE
 * The voltage source keeps FB at VREF for the operating point and both injections share it.

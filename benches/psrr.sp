@@ -4,6 +4,8 @@ Tafra supply rejection at VBG, VF and VREF
 
 * The operating point of the whole analog top level needs a shunt on every node.
 .option rshunt=1e12
+* Sparse keeps a pivot order that stalls on the extracted core's HBT nodes, so KLU solves.
+.option klu
 
 * SUPPLY WITH RIPPLE
 vsupply supply 0 {vdd} ac 1

@@ -2,6 +2,9 @@ Tafra supply detector trip points by DC sweep of the supply up and down
 
 .include ../spice/bgr.spice
 
+* The operating point at 0.9 V fails on the extracted core unless KLU solves and gmin stepping goes first.
+.option klu noopiter
+
 * SUPPLY AND CONTROLS
 * One DC sweep of vpath takes the supply from 0.9 V up to 1.32 V and back down, so each point
 * continues from the one before and the detector keeps its state across the hysteresis.

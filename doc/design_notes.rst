@@ -1,13 +1,12 @@
 Design notes
 ============
 
-These notes keep each failure met while building the first cut, with its cause and fix, and the
-results of the recorded runs that are make targets rather than bench rows. Every figure is from
-the schematic with estimated wire loads. The figures in the failure notes come from the bench
-named in the note, or else from operating points and short scratch runs of the cell at tt made
-while designing, and they were not repeated on the final netlist. The figures of the recorded
-runs name their make target or bench and come from the final netlist unless the note says
-otherwise.
+These notes keep each failure met while building the design, with its cause and fix, and the
+results of the recorded runs that are make targets rather than bench rows. The figures in the
+failure notes come from the bench named in the note, or else from operating points and short
+scratch runs made while designing, on the schematic, and they were not repeated on the final
+netlist. The figures of the recorded runs name their make target or bench and say whether they
+come from the schematic or from the extracted core.
 
 Buffer and filter
 -----------------
@@ -44,7 +43,8 @@ Buffer and filter
   switch degenerates the 2 um sink. The sink switch stays at 40 um, and every other mirror switch
   was made as dense (10 uA/um).
 - A 90 uA first-stage tail gave 30 dB of supply rejection, but the operating point of the kick
-  bench then failed at tt. The tail is 70 uA.
+  bench then failed at tt, so the first cut kept 70 uA. The folded buffer below runs 105 uA and
+  its kick bench converges at every corner.
 - The operating point of the whole analog top level failed at the slow corner with every buffer
   version, in the kick bench and in the wake bench's reference, and ngspice fell back to a
   transient operating point with VF near 0.24 V. A 1 Tohm shunt on every node (``rshunt``) in
@@ -59,6 +59,31 @@ Buffer and filter
   always equalled the isolated-kick residue and could not see the periodic error. A kick is now
   compared with the kick before it, from the second kick on, and the first kick is reported
   alone as the isolated-kick residue.
+
+- The buffer set VREF's line sensitivity (VREF - VF moved 4.6 to 7.1 mV/V). An output cascode
+  with its gate a fixed offset below VDD only brought the slope to 3 to 4 mV/V, because the
+  output PMOS was pushed to a Vsd of 0.16 V and the cascode's own Vsg moved with VDD. It was
+  dropped.
+- A folded-cascode first stage with its mirror at the bottom still gave 1.9 mV/V. The output
+  node follows VDD but the NMOS mirror's input does not, so the cascode's 0.7 uS output
+  conductance saw the whole supply swing. With the mirror at the top both sink drains follow
+  VDD and their conductances cancel. The DC loop gain rose from 46.5 to 71.1 dB at tt, and the
+  input pair was left at 24 um by 2 um.
+- The cascode bias first came from an always-on PMOS pseudo-resistor, whose gate moved 0.39 V/V
+  and the bias current 27 %/V. The NMOS cascode gate now comes from a PMOS copy of the mirror
+  gate, with a small start-up device that is off in power-down.
+- At the hot corners the feed of the Rz gate diode sat near triode and lost 12 to 15 %/V of its
+  current, the largest remaining line term. The diode current was cut from 5.5 to 1.1 uA and the
+  output PMOS lengthened to 0.16 um. Rz times gm2 is very sensitive to that feed's width (0.50 to
+  0.42 um moved slow from 55 to 58).
+- Supply rejection at ss, 1.14 V and 85 C was 26.2 dB. The tail went to 105 uA and Cc to
+  1.8 pF, and the mirror length from 0.5 to 0.3 um to win back the phase lost to its pole.
+- Cascodes of 5 um starved the sinks and the top mirror (line excursion 0.35 to 0.40 mV,
+  rejection 26.2 dB). They are 10 um.
+- The loop bench's first direct Newton step reached NaN at ss, -20 C with fast passives, and
+  the operating point at slow stalled for over ten minutes once the core was extracted (a
+  singular matrix at an npn13G2 emitter node). The bench starts with gmin stepping, shunts every
+  node with 1 Tohm and solves with KLU.
 
 Bandgap core
 ------------
@@ -77,9 +102,77 @@ Bandgap core
   400 um2 pair, and 16 and 128 units, as the review allows above 1.0 %.
 - Enlarging the amplifier's load moved its mirror pole near the crossover, and the core's phase
   margin fell to 36 to 39 deg. A 17/8 load and a 5.4 pF compensation capacitor restored it.
+- A plain rppd above R3 could not match M3's Vsd to M1's, because VA runs from 0.553 V (fast)
+  to 0.71 V (slow) and crosses VBG with temperature. The mirror is now self-cascoded (tops of
+  450 um by 1 um, 33 times M1's W/L), so M1 to M3 all sit at a Vsd of 0.13 to 0.17 V whatever
+  their drain. A 15 um rppd (R4) lifts M3's cascode drain about 13 mV toward VA.
+- The amplifier's load left its two drains 5 to 14 mV apart over the corners, which moved with
+  the supply. The load is self-cascoded as M1's pair scaled to half the tail current.
+- After the mirror change the drift rose to 56, 68 and 47 ppm/C at tt, slow and fast. R2/R1 was
+  retuned to 7.35 with the drift bench, and the amplifier taps moved from 0.7 to 0.8 of R2 for
+  tail headroom when hot.
+- With the comparator fed straight from VBG, its switching kicked VBG by about 1.9 mV for 1 to
+  2 us on a supply ramp (supply_ramp bench, extracted core, 0.34 mV error at tt), and core_ok
+  glitched during VBG's start-up overshoot. The comparator now reads VBG through an RC (136 kohm
+  and 2 pF), which cut the kick to about 10 uV on the schematic.
+- That RC and the first compensation capacitor slowed VBG's recovery after the wake, and the
+  hold row failed at 0.89 mV. The start-up pull-down was lengthened to 2 um and the amplifier's
+  compensation capacitor shrunk from 5.4 to about 3.5 pF.
 - Timestep too small in the replica npn at slow, -20 C, when core_ok fell on a supply ramp-down.
   The NOR gate's overlap capacitance kicked the saturated replica's collector. The detector output
   is now buffered by two inverters before the NOR.
+
+Supply detector
+---------------
+
+The detector compares a divided supply with VBG. The divider has 18 unit segments above its tap
+and 22 below, so the rising trip is 1.83 times VBG. One more segment below the tap is shorted
+while the supply is low and opened once it passes, which puts the falling trip about 20 mV below
+the rising one. The comparator's second stage is a copy of its load, so the trip sits where its
+two load nodes are equal and carries no built-in offset. The divider is switched off in
+power-down, and the comparator output is held low until the core-up detector passes, so the
+detector cannot pass while VBG is still low.
+
+The trip window is budgeted from the trip bench (DC sweep up and down, schematic):
+
+========================================  =====================  =====================
+Term                                      Rising trip            Falling trip
+========================================  =====================  =====================
+Nominal at tt                             1.099 V                1.079 V
+VBG over corners and crossings            1.095 to 1.105 V       1.075 to 1.085 V
+VBG and comparator mismatch, 3 sigma      plus or minus 31 mV    plus or minus 31 mV
+Hysteresis                                20.2 to 21.0 mV
+Window                                    up to 1.137 V          down to 1.044 V
+========================================  =====================  =====================
+
+The highest rising trip stays below the 1.14 V supply minimum, and the lowest falling trip stays
+above the supply where the buffer still holds VREF (about 1.03 V at ss and 85 C). The mismatch
+term is the measured sigma of 40 seeds at tt (10.4 mV rising, 10.2 mV falling). Of that, VBG's
+own 5.4 mV sigma gives plus or minus 30 mV at the trip, and the comparator offset and divider
+plus or minus 9 mV.
+
+- The first second stage was an inverter and read 26 mV high. It was replaced by the copy of the
+  comparator's load.
+- A 20 and 24 segment divider put the highest 3-sigma rising trip near 1.145 V. It is 18 and 22.
+- A falling DC sweep that started on its own started on a false operating point at one seed
+  (54 mV of hysteresis). A slow transient instead failed with timestep too small in the HBTs at
+  3 of 40 seeds. The bench now takes the supply up and down in one DC sweep, so each point
+  continues from the one before.
+
+Drawn core
+----------
+
+- The first DRC run gave 62 M1.d and 124 M2.b errors. Without gate vias, short devices had bare
+  gate pads under the metal1 area rule, and the gate vias' metal2 sat 0.145 um from the
+  generator's source and drain metal2. Devices are now drawn without vias, with the script's own
+  source and drain vias and both gate pads widened to 0.43 um.
+- Sparse stalled on the extraction's temperature sweep (unfinished after 10 minutes for six
+  points). The drift benches solve with KLU, which gives the same drift to 0.01 ppm/C, and the
+  whole-macro drift bench also shunts every node, because its operating point went singular at
+  the slow corner on a floating node of the extraction.
+- The core loop bench breaks the loop between the amplifier output and the gate line. The drawn
+  core joins them in one net, so that bench runs the core's schematic leaves, and the row
+  core_phase_margin is shown on the schematic.
 
 Sequencer and top level
 -----------------------
@@ -104,6 +197,26 @@ Sequencer and top level
 - The kick load's own non-overlapping phase generator (kit NOR gates and delay inverters) cost
   about half as much CPU again as phases from the bench with kit inverters as switch drivers, with the
   same number of time points. The bench phases are used now.
+
+Benches and measurements
+------------------------
+
+- The kick figure compared each kick with the kick before it, so a tail that moved VREF 20 uV a
+  kick for 60 kicks read 0.02 mV, not 1.2 mV. Every kick is now compared with the settled
+  period, the last kick of a run whose last five kicks agree within 5 uV (1 % of the limit), and
+  a run that has not settled fails. The wake bench's reference is held to the same test. On the
+  first cut's circuit the new kick figure read 0.041, 0.116 and 0.031 mV at tt, slow and fast,
+  against 0.036, 0.098 and 0.027 mV by the old one.
+- The first supply ramp bench found core_ok's rise at 0.2 ns, where the supply and core_ok are
+  both noise. core_ok must now pass half the supply by 0.2 V. Its dip search started at the
+  rounded time of the rise and read the edge itself as a dip at slow, so it starts 1 us later.
+- VREF at the very end of a 1 ms ramp carries about 0.11 mV of the ramp's displacement
+  currents (tt), which go within a few us. The ramp's reference is VREF 10 us after the ramp.
+- The supply rejection bench's operating point failed at tt after the buffer and core changes
+  (gmin and source stepping ran for over 20 minutes). It shunts every node with 1 Tohm now.
+- Sparse keeps the pivot order of the first Newton matrix, which at 85 C and on the extracted
+  core's HBT nodes gives a huge fill-in. Every bench but noise solves with KLU, since KLU breaks
+  .noise.
 
 Recorded runs
 -------------

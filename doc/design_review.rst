@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed twice before the first cut was built, by hand calculation against the
-process specification and the kit's model files. No circuit was simulated in either review. Each
-fault below was worked as a concrete case, and the first cut carries its fix. The last column names
-the bench row or the make target that covers the case. Results of the make targets are kept in
-the design notes.
+process specification and the kit's model files, and no circuit was simulated in those reviews.
+The first cut was then reviewed with scratch simulations. Each fault below was worked as a
+concrete case, and the design carries its fix or the table says what is still open. The last
+column names the bench row or the make target that covers the case. Results of the make targets
+are kept in the design notes.
 
 First review
 ------------
@@ -96,8 +97,8 @@ First review
      - ``make record-ramp`` (1 ms ramp, PD low, clock running, Verilator state zeroed and
        randomised)
 
-Second review
--------------
+Review of the wake bench
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -121,5 +122,79 @@ Second review
      - READY true while VREF is wrong
      - core_ok also needs a supply detector, off in power-down, to show enough VDD for the core
        and the buffer.
-     - ``make record-ramp`` (VREF checked from READY on); still fails on a 100 us ramp at tt
-       and slow, see the design notes
+     - supply_ramp bench (project rows ramp_hold and ramp_chatter); ``make record-ramp``
+       (100 us ramp of the whole macro, VREF checked after every kick from READY on)
+
+Review of the first cut
+-----------------------
+
+The first cut and the plan for the supply detector, line regulation, crossed corners and the
+drawn core were read again, with DC sweeps, operating points and mismatch seeds run on the
+schematic in scratch copies. L1 to L3 come from a reading of the netlists, benches and waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The buffer sets VREF's line sensitivity. VREF - VF moves 4.6 to 7.1 mV/V (46 dB loop with a
+       0.13 um output PMOS), so the buffer alone moves VREF 1.2 to 2.2 mV from 1.06 to 1.32 V.
+       VBG moves -5.2 to +2.3 mV/V with M3's Vsd against M1's, and a higher core loop gain alone
+       makes slow worse.
+     - the supply-ramp case cannot close
+     - Folded-cascode first stage with the mirror at the top (71 dB loop at tt, input pair
+       unchanged). Self-cascoded core mirror, so M1 to M3 sit at one Vsd, and a self-cascoded
+       amplifier load.
+     - line bench at every corner (project row line_regulation, 0.3 mV); crossings in
+       ``make record-crossings``
+   * - T2
+     - A trip window of 1.06 to 1.12 V is narrower than VBG's own 3-sigma spread at the trip, and
+       a divided VDD against VBG can pass while VBG is still low.
+     - the detector fails its own requirement
+     - Divided supply (18 and 22 unit segments, trip 1.83 x VBG) against VBG through an RC, 20 mV
+       of hysteresis, off in power-down, and held off until the core-up detector passes. The
+       window comes from the written trip budget in the design notes.
+     - trip bench at every corner; 40 seeds at tt and slow and the crossings, recorded in the
+       design notes; supply_ramp bench (project rows ramp_hold and ramp_chatter)
+   * - T3
+     - A model that predicts nothing meets the agreement row at 40 ns alone, since the
+       isolated-kick residue is 0.10 to 0.15 mV.
+     - the model row proves nothing
+     - The agreement figure is the worst difference over the whole kick response from a few ns
+       to 40 ns.
+     - not built yet (model bench, listed in signoff/pending)
+   * - T4
+     - A nulling resistor sized for 200 pF still keeps 58 deg and fails no row.
+     - the circuit fault is caught by nothing
+     - Plant the resistor at Rz times gm2 near 200.
+     - not built yet (fault listed in signoff/pending)
+   * - T5
+     - LVS merges parallel npn13G2 units within 1 %, so a Q2 of 127 or 129 units matches.
+     - a silent layout slip
+     - The project counts units by collector and emitter net in the extracted netlist (16, 128
+       and the replica).
+     - ``make check-npn``, tests/test_count_npn.py, the q2_dummy fault of signoff/bgr.toml; the
+       gap is a 'tool:' row in signoff/pending
+   * - L1
+     - The kick figure compared each kick with the kick before, so a tail of 20 uV a kick for 60
+       kicks read 0.02 mV instead of 1.2 mV.
+     - a missed kick row could pass
+     - Every kick is compared with the settled period, the last kick of a run whose last five
+       kicks agree within 5 uV (1 % of the limit), and a run that has not settled fails.
+     - tests/test_measure.py (drifting and never-settling records); kick and wake benches
+   * - L2
+     - The loop bench biased the buffer from an ideal current source and an ideal 0.6 V source.
+     - the phase-margin row is shown on a circuit that is not the product
+     - The loop bench biases the buffer from the drawn core and the filter.
+     - loop bench at every corner and decoupling value
+   * - L3
+     - No run woke the macro from a short power-down with VREF charged, with PD pulsed mid-wake,
+       or after a supply dip while READY is high.
+     - not shown
+     - None needed by reading.
+     - ``make record-modes`` at tt and slow, results in the design notes
