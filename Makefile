@@ -123,7 +123,7 @@ record-ramp: all
 	status=0; \
 	for corner in tt slow fast; do \
 	  $(PYTHON) tools/ramp_check.py --corner $$corner --ramp $(RAMP) --states $(RAMP_STATES) --seeds 1 \
-	    --work $(BUILD)/ramp/$$corner >$(BUILD)/records/ramp_$$corner.txt 2>&1 & \
+	    --work $(abspath $(BUILD))/ramp/$$corner >$(BUILD)/records/ramp_$$corner.txt 2>&1 & \
 	done; \
 	for job in $$(jobs -p); do wait $$job || status=1; done; \
 	cat $(BUILD)/records/ramp_tt.txt $(BUILD)/records/ramp_slow.txt $(BUILD)/records/ramp_fast.txt; \

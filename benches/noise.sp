@@ -2,6 +2,10 @@ Tafra VREF noise with the filter short open
 
 .include ../spice/tafra_analog.spice
 
+* The operating point of the analog top level with the extracted core needs a shunt on every node.
+* KLU would be faster but breaks .noise, so Sparse solves here.
+.option rshunt=1e12
+
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd} ac 1
 vlow low 0 0

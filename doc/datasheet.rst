@@ -17,22 +17,31 @@ Circuit
 The currents, hysteresis and thresholds quoted in this section come from operating points and
 scratch runs made while designing, on the schematic, not from the sign-off run.
 
-- **Core (bgr).** A current-mode (Banba) core with a PMOS mirror (L 4 um), Q1 of 16 and Q2 of
-  128 separate npn13G2 units, R1 of 9 kohm, two R2 of 68 kohm and R3 of 38.6 kohm, all rppd.
-  R2/R1 is 7.56, set by the drift bench. Each branch carries about 16 uA at tt. An NMOS-input
-  error amplifier (400 um2 pair, 5.4 pF compensation to the mirror's source rail) holds the two
-  branch taps equal. A mirror leg gives IBUF, about 5 uA, which follows 1/R.
+- **Core (bgr).** A current-mode (Banba) core with a self-cascoded PMOS mirror (M1 to M3 of
+  55 um by 4 um under tops of 450 um by 1 um, so M1 to M3 sit at one Vsd whatever their drain),
+  Q1 of 16 and Q2 of 128 separate npn13G2 units, and R1, two R2 and R3 of rppd. R2/R1 is 7.35,
+  set by the drift bench, and a 15 um rppd lifts M3's cascode drain toward VA. An NMOS-input
+  error amplifier (400 um2 pair, self-cascoded load, about 3.5 pF of compensation to the
+  mirror's source rail) holds the two branch taps at 0.8 of R2 equal. A mirror leg gives IBUF,
+  which follows 1/R.
 - **Start-up and core_ok.** A replica npn13G2 fed from the gate line judges whether Q1 carries
   its share of the branch current. Until it does, a stacked NMOS pulls the gate line low. core_ok
-  is high only when the core is up and a supply detector, off in power-down, shows enough VDD for
-  the core and the buffer. It has 29 to 45 mV of hysteresis.
+  is high only when the core is up and the supply detector passes. The detector compares a
+  divided supply (18 and 22 unit segments, 1.83 times VBG) with VBG through an RC, has about
+  20 mV of hysteresis, is off in power-down and is held off until the core is up. Its rising trip
+  is 1.096 to 1.103 V and its falling trip 1.076 to 1.082 V over the three corners (trip bench).
+- **Layout.** bgr is drawn by one Magic Tcl script: a 12 by 12 common-centroid npn13G2 array
+  with Q1's 16 units symmetric about its centre inside a ring of dummies, one interleaved block
+  of unit rppd segments for R1 to R3, and the mirror and input pair in common-centroid order with
+  dummies. It measures about 501 by 283 um.
 - **Filter.** Rf of about 3 Mohm (rppd) and Cf of 5 pF (cap_cmim), with a transmission gate of
   0.5 um devices across Rf.
-- **Buffer.** A unity-gain two-stage Miller amplifier. The NMOS input pair (24 um by 2 um) has a
-  PMOS mirror load and a 70 uA tail. The output stage is a PMOS common source with an NMOS sink of
-  about 460 uA, and Cc is 2 pF of cap_cmim. The nulling resistor is an NMOS in triode between the
-  first-stage output and Cc. Its gate comes from an NMOS diode stacked on the output PMOS's gate
-  and uses the same finger, so Rz follows 1/gm2 and Rz times gm2 stays between 51.5 and 53.5 at
+- **Buffer.** A unity-gain two-stage Miller amplifier. The NMOS input pair (24 um by 2 um,
+  105 uA tail) feeds a folded cascode whose PMOS mirror sits at the top, so both cascoded sinks
+  follow VDD and the DC loop gain is 67 to 72 dB. The output stage is a PMOS common source
+  (56 um by 0.16 um) with an NMOS sink, and Cc is 1.8 pF of cap_cmim. The nulling resistor is an
+  NMOS in triode between the first-stage output and Cc. Its gate comes from an NMOS diode stacked
+  on the output PMOS's gate, so Rz follows 1/gm2 and Rz times gm2 stays between 47 and 56 at
   every corner.
 - **Decoupling.** Twelve cap_cmim units of 74.48 um square, 100 pF in 66,600 um2.
 - **Sequencer.** tafra_seq, in SystemVerilog. PD or a low core_ok resets it asynchronously. A

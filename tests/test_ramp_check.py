@@ -77,3 +77,16 @@ def test_missing_and_garbled_tables(tmp_path):
     (tmp_path / "ramp.txt").write_text("time v(vref) v(ready) v(vdd) v(phk)\n" + "0 0.6 zero 1.2 0\n" * 20)
     with pytest.raises(ramp_check.CheckError):
         ramp_check.read_table(tmp_path / "ramp.txt")
+
+
+def test_dead_sequencer_fails(tmp_path, monkeypatch):
+    class Finished:
+        returncode = 0
+
+    def run(*args, stdout, **kwargs):
+        stdout.write("Message: d_cosim failed to load simulation binary tafra_seq_cosim.so.\n")
+        return Finished()
+
+    monkeypatch.setattr(ramp_check.subprocess, "run", run)
+    with pytest.raises(ramp_check.CheckError, match="could not load the sequencer"):
+        ramp_check.simulate(tmp_path)

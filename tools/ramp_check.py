@@ -142,6 +142,9 @@ def simulate(folder):
                                 stdout=log, stderr=subprocess.STDOUT, check=False)
     if result.returncode != 0:
         raise CheckError(f"ngspice failed, see {folder / 'run.log'}")
+    # ngspice goes on with a dead sequencer when d_cosim cannot load its library.
+    if "d_cosim failed to load" in (folder / "run.log").read_text(errors="replace"):
+        raise CheckError(f"d_cosim could not load the sequencer, see {folder / 'run.log'}")
 
 
 # JUDGEMENT
@@ -200,6 +203,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--work", type=Path, default=ROOT / "build/ramp")
     arguments = parser.parse_args(argv)
+    arguments.work = arguments.work.resolve()
 
     states = power_up_states(arguments.seeds)
     if arguments.states == "zero":

@@ -2,14 +2,17 @@
 
 Tafra is a buffered 0.6 V bandgap reference macro for the 10-bit pipelined ADC of an SG13G2
 receiver, built on the IHP SG13G2 open PDK. A current-mode (Banba) core with npn13G2 transistors
-at 1:8 makes 0.6 V across its output resistor. An rppd and cap_cmim low-pass removes the core's
-noise, and a two-stage Miller buffer with a PMOS output stage drives VREF and its 100 pF of
-on-macro cap_cmim decoupling. The buffer's nulling resistor is an NMOS in triode whose gate
-follows the output stage, so that its zero keeps cancelling the output pole at every corner. The
-macro powers down between bursts. A SystemVerilog sequencer shorts the filter resistor while the
-core settles and raises READY within 5 us of power-down release.
+at 1:8 and a self-cascoded mirror makes 0.6 V across its output resistor. An rppd and cap_cmim
+low-pass removes the core's noise, and a two-stage Miller buffer with a folded-cascode first
+stage and a PMOS output stage drives VREF and its 100 pF of on-macro cap_cmim decoupling. The
+buffer's nulling resistor is an NMOS in triode whose gate follows the output stage, so that its
+zero keeps cancelling the output pole at every corner. The macro powers down between bursts. A
+SystemVerilog sequencer shorts the filter resistor while the core settles and raises READY within
+5 us of power-down release. A supply detector holds READY low while VDD is below about 1.1 V.
 
-This is a first cut on the schematic with estimated wire loads. Nothing is drawn yet.
+The bandgap core (bgr: core, amplifier, start-up and detectors) is drawn in Magic, and every
+bench that includes it simulates its extraction. The filter, buffer and decoupling are still
+schematics with estimated wire loads, and so are the wires between the blocks.
 
 ```
             VDD ──┬───────────────────┬──────────────────────┬─────────
@@ -18,8 +21,9 @@ This is a first cut on the schematic with estimated wire loads. Nothing is drawn
        │ bgr            ├───────►│ vref_filter  ├──────►│ vref_buf    ├──┬──► ADC
        │ core, amp,     │        │ Rf 3 MΩ rppd │       │ Miller, Cc, │  │
        │ start-up,      │        │ Cf 5 pF cmim │       │ tracking Rz │ ═╪═ vref_decap
-       │ core-up detect │        │ short switch │       └──────▲──────┘  │  100 pF cmim
-       └──┬─────────┬───┘        └──────▲───────┘              │        VSS
+       │ core-up and    │        │ short switch │       └──────▲──────┘  │  100 pF cmim
+       │ supply detect  │        └──────▲───────┘              │        VSS
+       └──┬─────────┬───┘               │                      │
           │ core_ok └───────────────────┼──────────────────────┘ IBUF
  CLK ──►[NAND3B]──►┌────────────────────┴┐
  PD  ──►           │ tafra_seq (SV)      ├──► READY
@@ -95,10 +99,11 @@ time on 8 cores, and 742 s in a second run that shared the machine with the reco
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells: bgr_core, bgr_amp, bgr_startup, vref_filter, vref_buf, vref_decap |
+| `layout/` | the Magic Tcl script that draws bgr, and the step that marks its rppd for LVS |
 | `spice/` | hand-written levels above them: bgr, tafra_analog, tafra, and the sequencer's d_cosim view |
 | `rtl/` | the sequencer, its d_cosim wrapper and its synthesis script |
 | `benches/` | ngspice testbenches, one per figure group |
-| `tools/` | measurement and netlist scripts, and the recorded runs of the design review |
+| `tools/` | measurement, netlist and layout scripts, the recorded runs of the design review, and the crossed-corner and record configurations |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tests of the project's own scripts, their inputs, and planted faults |
 | `doc/` | datasheet, design notes and the design review table |
