@@ -263,5 +263,62 @@ script edits copies of the netlists in its own folder under build/, never the pr
   corners, because it follows VBG plus a PMOS Vsg, and a DC sweep shows VREF moving about
   4.7 mV/V at tt and 6 mV/V at fast (1.05 mV from 1.14 to 1.32 V at fast). A higher threshold
   alone would cross the 1.14 V supply minimum at slow, so the fix needs a detector with less
-  spread and better line regulation of VREF. The case stays open.
+  spread and better line regulation of VREF. Those figures are from the first cut.
+- The same 100 us ramp on the present design, now with the kicks running and every kick from
+  READY on judged against the settled period, has no valid result yet. The one run made passed a
+  relative library path to d_cosim, which then ran with no sequencer, and READY never rose at
+  tt or slow. The check now resolves its paths and fails when d_cosim cannot load, and the run
+  takes about 2 hours of CPU a corner.
+- The supply-ramp case on the analog blocks alone is a CI row now (supply_ramp bench, 1 ms ramp,
+  extracted core). core_ok rises at 1.103, 1.106 and 1.100 V at tt, slow and fast, VREF is then
+  0.245, 0.248 and 0.202 mV from its final value (limit 0.3 mV), and core_ok never falls again.
+  The first cut read 5.18 mV at tt, and a version of the detector fed straight from VBG passed at
+  0.881 V at slow with VREF 77 mV off.
+
+Detector trips
+~~~~~~~~~~~~~~
+
+The trip bench on the schematic over mismatch seeds (40 at tt, 40 at slow):
+
+=======  ======================================  ======================================
+Corner   Rising trip, mean, sigma, mean + 3 sigma  Falling trip, mean, sigma, mean - 3 sigma
+=======  ======================================  ======================================
+tt       1.0990 V, 10.4 mV, 1.1300 V              1.0786 V, 10.2 mV, 1.0480 V
+slow     1.1018 V, 9.4 mV, 1.1301 V               1.0813 V, 9.2 mV, 1.0535 V
+=======  ======================================  ======================================
+
+At slow 3 of the 40 seeds gave no figure (two operating points failed gmin stepping and one run
+was stopped unfinished), so the slow statistic is over 37 seeds. The hysteresis lies from 20.2
+to 21.0 mV in every seed. The 3-sigma statistic at fast was not run.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make record-crossings CROSSING_BENCHES="core_loop trip loop psrr line supply_ramp"`` on the
+final design, with the drawn core extracted (core_loop runs the core's schematic). The rows are
+the specification's and the project's bars.
+
+========================  ========  =============  ==============  =========  =============  =============
+Crossing                  Core PM   Trips          Buffer PM       PSRR       Line           Ramp hold
+                          (deg)     (V)            at 70 pF (deg)  (dB)       (mV)           (mV)
+========================  ========  =============  ==============  =========  =============  =============
+ss, 1.14 V, 85 C, wcs     77.3      1.106, 1.085   65.0            29.1       0.303 (miss)   0.255
+ff, 1.14 V, 85 C, bcs     76.8      1.096, 1.076   64.7            32.6       0.254          0.285
+ff, 1.32 V, -20 C, bcs    70.8      1.096, 1.075   58.9            36.3       0.086          0.337 (miss)
+ss, bcs, 1.14 V, -20 C    72.3      1.096, 1.076   58.2            no value   0.079          0.248
+ff, wcs, 1.32 V, 85 C     76.2      1.106, 1.085   65.8            30.2       0.204          0.231
+sf, 1.14 V, -20 C         71.8      1.098, 1.077   no value        no value   0.039          0.272
+fs, 1.14 V, -20 C         71.1      1.099, 1.078   61.8            34.2       0.096          0.236
+sf, 1.32 V, 85 C          76.9      1.098, 1.078   61.5            30.9       0.311 (miss)   0.146
+fs, 1.32 V, 85 C          76.5      1.101, 1.080   63.5            31.2       0.178          0.218
+========================  ========  =============  ==============  =========  =============  =============
+
+- The buffer column gives the margin with 70 pF. All 24 margins that converged over 70, 100 and
+  130 pF are over 50 deg, the lowest 58.2 deg. At sf, 1.14 V, -20 C the loop bench's operating
+  point does not converge on the extracted core at any decoupling value, and the psrr bench's
+  does not at that crossing or at ss MOS with bcs passives, -20 C.
+- The line excursion misses 0.3 mV at ss, 1.14 V, 85 C and at sf, 1.32 V, 85 C, where VBG alone
+  moves 0.16 mV from 1.03 to 1.32 V, and the ramp hold misses at ff, 1.32 V, -20 C. Both stay
+  listed in signoff/pending.
+- The kick, wake and startup benches were not run at the crossings on the final design.
 
