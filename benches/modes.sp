@@ -8,7 +8,7 @@ Tafra mode changes with the sequencer in d_cosim
 .option klu
 
 * The operating point of the reference fails at the slow corner without a shunt on every node.
-.option rshunt=1e12
+.option rshunt=1e12 noopiter
 
 .param case={mode}
 .param reference=0
@@ -42,6 +42,9 @@ xdut vdd 0 pd clk vref ready tafra
 .else
 xdut vdd 0 0 0 vref core_ok tafra_analog
 .endif
+
+* The reference's operating point at the slow corner needs these guesses on the extracted core.
+.nodeset v(vref)=0.6 v(xdut.vbg)=0.6 v(xdut.vf)=0.6
 
 .control
 set wr_singlescale

@@ -6,6 +6,10 @@ Tafra power-down current with the sequencer as kit gates
 * Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
 .option klu
 
+* The operating point in power-down does not converge at the fast corner with the extracted core,
+* so each run starts from zero (uic) and the current is taken after 1 us of settling.
+.option rshunt=1e12
+
 .param vref_start=0 vref_at_supply=0
 
 * SUPPLY, CLOCK AND POWER-DOWN
@@ -25,19 +29,19 @@ save i(vdd) v(vref)
 
 alterparam vref_start=0
 reset
-tran 5n 2u
+tran 5n 2u uic
 meas tran idd_0v avg i(vdd) from=1u to=2u
 set idd_0v = "$&idd_0v"
 
 alterparam vref_start=0.6
 reset
-tran 5n 2u
+tran 5n 2u uic
 meas tran idd_mid avg i(vdd) from=1u to=2u
 set idd_mid = "$&idd_mid"
 
 alterparam vref_at_supply=1
 reset
-tran 5n 2u
+tran 5n 2u uic
 meas tran idd_vdd avg i(vdd) from=1u to=2u
 set idd_vdd = "$&idd_vdd"
 

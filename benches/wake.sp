@@ -10,8 +10,9 @@ Tafra wake-up from power-down with the sequencer in d_cosim
 .param reference=0
 .param release=0.2u
 
-* The operating point of the reference fails at the slow corner without a shunt on every node.
-.option rshunt=1e12
+* The operating point of the reference fails at the slow corner without a shunt on every node, and
+* with the extracted core also unless gmin stepping goes first.
+.option rshunt=1e12 noopiter
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -24,6 +25,9 @@ xdut vdd 0 pd clk vref ready tafra
 .else
 xdut vdd 0 0 0 vref core_ok tafra_analog
 .endif
+
+* The reference's operating point at the slow corner needs these guesses on the extracted core.
+.nodeset v(vref)=0.6 v(xdut.vbg)=0.6 v(xdut.vf)=0.6
 
 .control
 set wr_singlescale

@@ -6,10 +6,12 @@ It supplies VREF to the ADC's switched-capacitor stages, carries 100 pF of decou
 macro, and powers down between bursts. After power-down is released it raises READY within
 5 us, and from then on VREF stays within 0.5 mV of its kicked steady state.
 
-This is the first cut. Every figure below is from the schematic with estimated wire loads
-(nothing is drawn yet), taken by ``signoff run signoff/tafra.toml`` unless the row names another
-run. The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -20 C, resistor, capacitor and HBT
-wcs) and fast (ff, 1.32 V, 85 C, bcs).
+The bandgap core (bgr) is drawn, and every figure of a bench that includes it comes from its
+extraction. The filter, buffer, decoupling and the wires between the blocks are still schematics
+with estimated wire loads. Figures are taken by ``signoff run signoff/tafra.toml`` (and
+``signoff/bgr.toml`` for the core alone) in the CI run named in the README, unless the row names
+another run. The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -20 C, resistor, capacitor
+and HBT wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
 Circuit
 -------
@@ -194,13 +196,14 @@ states them. Drift is taken at 1.2 V at every process corner.
 Limits of this cut
 ------------------
 
-- No layout is drawn, so drift and mismatch are judged on the schematic, not on an extracted
-  core.
+- The core loop's phase margin is shown on the core's schematic, because the drawn core joins
+  the amplifier output and the gate line in one net and the loop cannot be broken there.
 - The Python model, the logic bench, the reset test and the sequencer's flow are not built.
-- The integrated noise misses the stretch figure of 100 uVrms at every corner (105 uVrms
-  at fast). The core's noise dominates.
-- The wake bench takes about 8 minutes of CPU at one corner against a 3-minute target.
-- On a slow supply ramp with PD low, READY can rise while VREF is still more than 0.5 mV from
-  the value it settles to at the final supply (1.42 mV at tt on a 100 us ramp). The supply
-  detector's threshold spreads from 0.87 to 1.03 V over the corners, and VREF moves about 5 mV
-  per volt of supply at DC.
+- The integrated noise misses the stretch figure of 100 uVrms at tt and fast. The folded
+  buffer's top mirror added about 15 uVrms to the core's noise through the filter.
+- The wake bench takes about 10 minutes of CPU at one corner against a 3-minute target.
+- At three crossed corners a project row is missed (line excursion 0.303 and 0.311 mV at ss and
+  sf, 85 C, and the supply-ramp hold 0.337 mV at ff, 1.32 V, -20 C), and at two the operating
+  point of the loop or psrr bench does not converge. The design notes give the figures.
+- The 100 us supply ramp of the whole macro with the kicks running, the mode-change runs and the
+  40-seed runs at slow and fast have no result on this design yet.

@@ -43,32 +43,46 @@ schematics with estimated wire loads, and so are the wires between the blocks.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from one run of
-`signoff run signoff/tafra.toml` (verdict SIGNOFF OPEN: every failure is an item of
-`signoff/pending`). Nothing is drawn or extracted yet, and no figure comes from the model.
+Figures are from the clean-clone run of `.ci/run` on commit ce36785 (`signoff run` on
+signoff/bgr.toml and signoff/tafra.toml), with the drawn core extracted in every bench that
+includes it and the rest on the schematic with estimated wire loads. That run ended in SIGNOFF
+FAIL. The wake bench misses its hold row on the extracted core, and the operating points of the
+wake bench's reference at slow and of the power-down bench at fast did not converge (both decks
+have been changed since, see below). Nothing is from the model.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Kick settling, VREF error 40 ns after each kick | at most 0.5 mV | 0.036 | 0.098 | 0.027 | kick |
-| Supply rejection, DC to 1 MHz | at least 26 dB | 29.2 | 28.6 | 29.6 | psrr |
-| READY after PD release | at most 5 us | 3.53 | 3.63 | 3.42 | wake |
-| VREF error from READY on | at most 0.5 mV | 0.100 | 0.066 | 0.187 | wake |
-| Power-down current | at most 500 nA at fast | | | 207 | pd |
-| Drift, -20 to 85 C at 1.2 V | at most 60 ppm/C | 12.2 | 23.0 | 5.0 | drift |
-| Untrimmed VREF sigma over mean, 40 seeds | at most 1.2 % | 0.85 % | | | mismatch |
-| Active power | at most 1.0 mW at tt | 0.710 | | | wake |
-| Settled VREF, whole macro | 0.594 to 0.606 V at tt, 0.57 to 0.63 V | 0.5986 | 0.5994 | 0.5985 | wake |
-| Buffer phase margin, 70 / 100 / 130 pF | at least 50 deg | 75.7 / 76.3 / 75.2 | 76.3 / 77.2 / 76.4 | 74.9 / 75.4 / 74.2 | loop |
-| Core phase margin | at least 45 deg | 63.2 | 61.0 | 65.2 | core_loop |
-| VBG 20 us after a 100 ns / 1 ms ramp | 0.57 to 0.63 V | 0.598 / 0.600 | 0.600 / 0.603 | 0.596 / 0.598 | startup |
-| Integrated VREF noise, 1 kHz to 20 MHz (stretch, .noise estimate) | at most 100 uVrms | 91 | 81 | 105 | noise |
-| Model agreement, SNDR loss, logic bench, reset test, flow | | not built | | | |
+| Row | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Kick settling, against the settled period | at most 0.5 mV | 0.025 | 0.078 | 0.017 | extracted core | kick |
+| Supply rejection, DC to 1 MHz | at least 26 dB | 32.7 | 32.3 | 32.9 | extracted core | psrr |
+| READY after PD release | at most 5 us | 3.58 | no value | 3.47 | extracted core | wake |
+| VREF error from READY on | at most 0.5 mV | **0.567** | no value | **0.909** | extracted core | wake |
+| Power-down current | at most 500 nA at fast | | | no value | extracted core | pd |
+| Drift, -20 to 85 C at 1.2 V | at most 60 ppm/C | 5.6 | 15.1 | 13.6 | extracted core | drift |
+| Core drift, VBG, bgr alone | at most 60 ppm/C | 6.9 | 12.7 | 11.8 | extracted core | core_drift |
+| Untrimmed VREF sigma over mean, 40 seeds | at most 1.2 % | 0.82 % | | | extracted core | mismatch |
+| VBG after both ramps over 10 seeds (project) | 0.57 to 0.63 V | | 0.593 to 0.612 (slow and fast together) | | extracted core | startup |
+| Active power | at most 1.0 mW at tt | 0.796 | | | extracted core | wake |
+| Settled VREF, whole macro | 0.594 to 0.606 V at tt, 0.57 to 0.63 V | 0.6006 | no value | 0.5983 | extracted core | wake |
+| Buffer phase margin, 70 / 100 / 130 pF | at least 50 deg | 61.7 / 65.6 / 66.3 | 60.1 / 65.2 / 66.9 | 62.8 / 65.4 / 65.1 | extracted core | loop |
+| Core phase margin | at least 45 deg | 74.3 | 71.7 | 76.4 | schematic | core_loop |
+| VBG 20 us after a 100 ns / 1 ms ramp | 0.57 to 0.63 V | 0.598 / 0.600 | 0.599 / 0.603 | 0.596 / 0.598 | extracted core | startup |
+| Integrated VREF noise (stretch, .noise estimate) | at most 100 uVrms | 106.8 | 94.6 | 124.0 | extracted core | noise |
+| Line excursion of VREF, 1.03 to 1.32 V (project) | at most 0.3 mV | 0.103 | 0.047 | 0.254 | extracted core | line |
+| Detector rising / falling trip (project) | at most 1.14 V / at least 1.03 V | 1.099 / 1.079 | 1.103 / 1.082 | 1.096 / 1.076 | extracted core | trip |
+| VREF at core_ok on a 1 ms ramp (project) | at most 0.3 mV | 0.245 | 0.248 | 0.202 | extracted core | supply_ramp |
+| Model agreement, SNDR loss, logic bench, reset test, flow | | not built | | | | |
 
-The planted start-up fault (`tests/faults/startup_gate.patch`) is caught by the faults check of the
-same run. A scratch run of the patched copy while designing showed the start-up row failing at
-every corner and on both ramps.
+The wake hold row was met on the schematic core (0.071 mV at tt in a design run) and is missed
+on the extracted core, where VBG is still settling when the filter short opens (VF - VBG is 0.37
+and 0.47 mV at READY at tt and fast). It is the first open item for the next change. The
+crossed corners are in the design notes.
 
-![VREF and READY after power-down release at tt, from the wake bench of that run (schematic)](doc/wake_tt.png)
+The planted faults are caught in the same run: the start-up gate (`tests/faults/startup_gate.patch`,
+in the schematic and the layout) fails the startup row, one Q2 emitter left open
+(`tests/faults/q2_emitter.patch`) fails LVS, and one Q2 unit wired as a dummy
+(`tests/faults/q2_dummy.patch`) fails the project's own npn count (`make check-npn`).
+
+![Drawn bandgap core, from make layout-png](doc/bgr_layout.png)
 
 ## Using it
 
