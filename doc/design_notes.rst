@@ -170,6 +170,16 @@ Drawn core
   points). The drift benches solve with KLU, which gives the same drift to 0.01 ppm/C, and the
   whole-macro drift bench also shunts every node, because its operating point went singular at
   the slow corner on a floating node of the extraction.
+- On the extracted core the wake bench misses its hold row (0.567 mV at tt and 0.909 mV at fast,
+  clean-clone run of ce36785), where the schematic core read 0.071 mV at tt. VF - VBG is 0.12
+  and 0.005 mV when the short opens but 0.37 and 0.47 mV at READY, so VBG is still moving after
+  the short opens. The extraction's wiring loads slow the core's settling after wake-up. This is
+  not fixed yet.
+- In the same run the wake bench's reference (tafra_analog from its operating point) did not
+  converge at slow, nor did the power-down bench at fast, on floating nodes of the extraction.
+  An operating-point guess of 0.6 V on VREF, VBG and VF lets the reference converge at slow. The
+  power-down bench starts from zero and reads 444 nA after 1 us at fast, against 220 nA from an
+  operating point on the schematic core, and it is not yet shown that 1 us is enough to settle.
 - The core loop bench breaks the loop between the amplifier output and the gate line. The drawn
   core joins them in one net, so that bench runs the core's schematic leaves, and the row
   core_phase_margin is shown on the schematic.

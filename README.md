@@ -47,8 +47,9 @@ Figures are from the clean-clone run of `.ci/run` on commit ce36785 (`signoff ru
 signoff/bgr.toml and signoff/tafra.toml), with the drawn core extracted in every bench that
 includes it and the rest on the schematic with estimated wire loads. That run ended in SIGNOFF
 FAIL. The wake bench misses its hold row on the extracted core, and the operating points of the
-wake bench's reference at slow and of the power-down bench at fast did not converge (both decks
-have been changed since, see below). Nothing is from the model.
+wake bench's reference at slow and of the power-down bench at fast did not converge. Both decks
+were changed after that run (an operating-point guess for the reference, and a start from zero
+for the power-down bench), and the whole run was not repeated. Nothing is from the model.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -56,7 +57,7 @@ have been changed since, see below). Nothing is from the model.
 | Supply rejection, DC to 1 MHz | at least 26 dB | 32.7 | 32.3 | 32.9 | extracted core | psrr |
 | READY after PD release | at most 5 us | 3.58 | no value | 3.47 | extracted core | wake |
 | VREF error from READY on | at most 0.5 mV | **0.567** | no value | **0.909** | extracted core | wake |
-| Power-down current | at most 500 nA at fast | | | no value | extracted core | pd |
+| Power-down current | at most 500 nA at fast | | | no value (444 from zero, see note) | extracted core | pd |
 | Drift, -20 to 85 C at 1.2 V | at most 60 ppm/C | 5.6 | 15.1 | 13.6 | extracted core | drift |
 | Core drift, VBG, bgr alone | at most 60 ppm/C | 6.9 | 12.7 | 11.8 | extracted core | core_drift |
 | Untrimmed VREF sigma over mean, 40 seeds | at most 1.2 % | 0.82 % | | | extracted core | mismatch |
@@ -75,6 +76,8 @@ have been changed since, see below). Nothing is from the model.
 The wake hold row was met on the schematic core (0.071 mV at tt in a design run) and is missed
 on the extracted core, where VBG is still settling when the filter short opens (VF - VBG is 0.37
 and 0.47 mV at READY at tt and fast). It is the first open item for the next change. The
+power-down figure of 444 nA comes from `signoff sim signoff/tafra.toml pd --corner fast` on the
+changed deck, which starts from zero, and it is not yet shown to have settled after 1 us. The
 crossed corners are in the design notes.
 
 The planted faults are caught in the same run: the start-up gate (`tests/faults/startup_gate.patch`,
@@ -102,11 +105,11 @@ Both install what they need first (`tools/setup.sh`: Debian's make and patch, an
 packages of `requirements.txt`). `CORNER=slow make wake` runs another corner. `.ci/run` calls
 `make test`.
 
-The wake bench takes about 8 minutes of CPU on one thread at one corner (481 s at tt, from
-`signoff sim signoff/tafra.toml wake --corner tt` with other runs sharing the machine), against a
-target of 3 minutes. The kick load sets most of its time points, and the d_cosim bridges raise
-their count by about 1.8 times. One whole run of `.ci/run` on a clean clone took 595 s (about 10 minutes) of wall
-time on 8 cores, and 742 s in a second run that shared the machine with the recorded runs.
+The wake bench now takes about 25 minutes of CPU at one corner with the extracted core (clean-clone
+run, three corners in parallel with the other benches), against a target of 3 minutes. The
+clean-clone run of `.ci/run` on commit ce36785, with an empty HOME, took about 32 minutes of wall
+time on 8 cores until the tafra sign-off failed, so the project's own tests did not run in it.
+They pass on their own (`python3 -m pytest tests`, 47 passed).
 
 ## Layout of the repository
 
