@@ -71,9 +71,9 @@ Wake-up
 ============================  =============================  ===========================
 Event                         Time after PD falls (tt)       Note
 ============================  =============================  ===========================
-core_ok rises                 about 0.1 us (scratch run)     counting starts two clocks later
-short opens                   3.13 us                        count 52
-READY rises                   3.53 us                        count 60, limit 5 us
+core_ok rises                 about 0.2 us (estimate)        counting starts two clocks later
+short opens                   3.18 us                        count 52
+READY rises                   3.58 us                        count 60, limit 5 us
 ============================  =============================  ===========================
 
 Characteristics
@@ -90,103 +90,129 @@ Characteristics
      - Bench
    * - VREF, settled, whole macro
      - 0.57 to 0.63 V (0.594 to 0.606 V at tt)
-     - 0.5986 V
-     - 0.5994 V
-     - 0.5985 V
+     - 0.6006 V
+     - no value
+     - 0.5983 V
      - wake
-   * - Kick error 40 ns after each 0.5 pF kick at 20 MS/s, against the kick before
+   * - Kick error 40 ns after each 0.5 pF kick at 20 MS/s, against the settled period
      - at most 0.5 mV
-     - 0.036 mV
-     - 0.098 mV
-     - 0.027 mV
+     - 0.025 mV
+     - 0.078 mV
+     - 0.017 mV
      - kick
    * - Isolated-kick residue 40 ns after the first kick
      - none
-     - -0.147 mV
-     - -0.100 mV
-     - -0.130 mV
+     - -0.107 mV
+     - -0.074 mV
+     - -0.097 mV
      - kick
    * - Supply rejection at VREF, DC to 1 MHz (least, at 1 MHz)
      - at least 26 dB
-     - 29.2 dB
-     - 28.6 dB
-     - 29.6 dB
+     - 32.7 dB
+     - 32.3 dB
+     - 32.9 dB
      - psrr
    * - READY after PD release
      - at most 5 us
-     - 3.53 us
-     - 3.63 us
-     - 3.42 us
+     - 3.58 us
+     - no value
+     - 3.47 us
      - wake
    * - VREF error 40 ns after each kick from READY on
      - at most 0.5 mV
-     - 0.100 mV
-     - 0.066 mV
-     - 0.187 mV
+     - 0.567 mV (missed)
+     - no value
+     - 0.909 mV (missed)
      - wake
    * - Active power, clock and kicks running
      - at most 1.0 mW at tt
-     - 0.710 mW
-     - 0.617 mW
-     - 0.860 mW
+     - 0.796 mW
+     -
+     - 0.963 mW
      - wake
    * - Power-down current, clock running, worst of VREF at 0 V, 0.6 V and VDD
      - at most 500 nA at fast
      -
      -
-     - 207 nA
+     - no value (444 nA from zero, single run)
      - pd
    * - Drift, box method, -20 to 85 C at 1.2 V
      - at most 60 ppm/C
-     - 12.2 ppm/C
-     - 23.0 ppm/C
-     - 5.0 ppm/C
+     - 5.6 ppm/C
+     - 15.1 ppm/C
+     - 13.6 ppm/C
      - drift
+   * - VBG drift of the core alone, -20 to 85 C at 1.2 V
+     - at most 60 ppm/C
+     - 6.9 ppm/C
+     - 12.7 ppm/C
+     - 11.8 ppm/C
+     - core_drift
    * - Untrimmed VREF sigma over mean, 40 fixed seeds
      - at most 1.2 %
-     - 0.85 %
+     - 0.82 %
      -
      -
      - mismatch
    * - Buffer phase margin with 70, 100 and 130 pF
      - at least 50 deg
-     - 75.7, 76.3, 75.2 deg
-     - 76.3, 77.2, 76.4 deg
-     - 74.9, 75.4, 74.2 deg
+     - 61.7, 65.6, 66.3 deg
+     - 60.1, 65.2, 66.9 deg
+     - 62.8, 65.4, 65.1 deg
      - loop
-   * - Buffer unity-gain frequency with 100 pF
+   * - Buffer DC loop gain
      - none
-     - 22.4 MHz
-     - 21.7 MHz
-     - 23.5 MHz
+     - 71.1 dB
+     - 72.4 dB
+     - 67.5 dB
      - loop
    * - Rz times gm2 at the operating point
-     - none (51 for 100 pF)
-     - 51.5
-     - 53.5
-     - 51.5
+     - none
+     - 51.2
+     - 56.3
+     - 47.3
      - loop
-   * - Core loop phase margin
+   * - Core loop phase margin (schematic core)
      - at least 45 deg
-     - 63.2 deg
-     - 61.0 deg
-     - 65.2 deg
+     - 74.3 deg
+     - 71.7 deg
+     - 76.4 deg
      - core_loop
    * - VBG 20 us after a 100 ns and a 1 ms supply ramp
      - 0.57 to 0.63 V
      - 0.598, 0.600 V
-     - 0.600, 0.603 V
+     - 0.599, 0.603 V
      - 0.596, 0.598 V
      - startup
+   * - VREF excursion, DC supply sweep 1.03 to 1.32 V
+     - project, at most 0.3 mV
+     - 0.103 mV
+     - 0.047 mV
+     - 0.254 mV
+     - line
+   * - Supply detector rising and falling trip
+     - project, at most 1.14 V and at least 1.03 V
+     - 1.099, 1.079 V
+     - 1.103, 1.082 V
+     - 1.096, 1.076 V
+     - trip
+   * - VREF at core_ok on a 1 ms supply ramp, against its final value
+     - project, at most 0.3 mV
+     - 0.245 mV
+     - 0.248 mV
+     - 0.202 mV
+     - supply_ramp
    * - Integrated VREF noise, 1 kHz to 20 MHz, estimated from .noise (stretch)
      - at most 100 uVrms
-     - 91 uVrms
-     - 81 uVrms
-     - 105 uVrms
+     - 106.8 uVrms
+     - 94.6 uVrms
+     - 124.0 uVrms
      - noise
 
-The kick, wake, power-down and psrr figures come from ``signoff run``; the isolated-kick
-residue, the unity-gain frequency and Rz times gm2 are printed by the same benches in that run. The
+Every figure comes from the clean-clone run of ``.ci/run`` on commit ce36785, with the drawn core
+extracted, except the power-down figure, which comes from a single ``signoff sim`` run of the
+changed deck. The isolated-kick residue, the loop gain and Rz times gm2 are printed by the same
+benches in that run. "no value" marks a run whose operating point did not converge. The
 noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
