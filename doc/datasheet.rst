@@ -71,7 +71,7 @@ Wake-up
 ============================  =============================  ===========================
 Event                         Time after PD falls (tt)       Note
 ============================  =============================  ===========================
-core_ok rises                 about 0.2 us (estimate)        counting starts two clocks later
+core_ok rises                 not measured in this run       counting starts two clocks later
 short opens                   3.18 us                        count 52
 READY rises                   3.58 us                        count 60, limit 5 us
 ============================  =============================  ===========================
