@@ -180,6 +180,16 @@ Drawn core
   An operating-point guess of 0.6 V on VREF, VBG and VF lets the reference converge at slow. The
   power-down bench starts from zero and reads 444 nA after 1 us at fast, against 220 nA from an
   operating point on the schematic core, and it is not yet shown that 1 us is enough to settle.
+- The planted start-up fault patched only the schematic, and its context no longer matched once
+  the start-up pull-down was lengthened. With the core simulated from its extraction a schematic
+  patch cannot reach the benches, so the fault now patches the schematic and the layout script
+  alike and rebuilds both. It is caught (VBG about 20 uV after both ramps at tt).
+- The trip bench's operating point at 0.9 V did not converge on the extracted core at tt and fast
+  with Sparse, nor with KLU and a 1 Tohm shunt. KLU with gmin stepping first converges at every
+  corner and crossing run.
+- The clean-clone run of ce36785 took about 32 minutes to the end of the tafra sign-off, over
+  the 30-minute aim. The wake bench on the extracted core (about 25 minutes a corner) and the
+  40 start-up runs of the mismatch row set most of it.
 - The core loop bench breaks the loop between the amplifier output and the gate line. The drawn
   core joins them in one net, so that bench runs the core's schematic leaves, and the row
   core_phase_margin is shown on the schematic.

@@ -140,18 +140,25 @@ def settled_reference(reference, delay=KICK_DELAY):
     return settled, samples[-1] - samples[-2]
 
 
+def hold_error(run, reference, ready):
+    """Kicks from READY on, their largest VREF distance from the reference's settled period, and its drift."""
+    steady, reference_drift = settled_reference(reference)
+    time = run["time"]
+    edges = kick_times(run)
+    judged = edges[(edges >= ready) & (edges + KICK_DELAY <= time[-1])]
+    if len(judged) < LEAST_KICKS:
+        raise MeasureError(f"only {len(judged)} kicks follow READY, fewer than {LEAST_KICKS}")
+    error = np.max(np.abs(value_at(time, run["vref"], judged + KICK_DELAY) - steady))
+    return judged, error, reference_drift
+
+
 def wake(folder):
     run = read_table(folder / "wake.txt", ["time", "vref", "ready", "pd", "phk", "vdd", "idd"])
     reference = read_table(folder / "wake_ref.txt", ["time", "vref", "phk"])
     time, vref = run["time"], run["vref"]
     release, ready = ready_time(run)
 
-    steady, reference_drift = settled_reference(reference)
-    edges = kick_times(run)
-    judged = edges[(edges >= ready) & (edges + KICK_DELAY <= time[-1])]
-    if len(judged) < LEAST_KICKS:
-        raise MeasureError(f"only {len(judged)} kicks follow READY, fewer than {LEAST_KICKS}")
-    error = np.max(np.abs(value_at(time, vref, judged + KICK_DELAY) - steady))
+    judged, error, reference_drift = hold_error(run, reference, ready)
 
     # Power over whole periods after READY; ngspice's source current flows into the source.
     start, stop = judged[0], judged[-1]
@@ -176,7 +183,7 @@ def modes(folder):
     """READY and VREF after the last PD release or supply recovery of a mode-change run."""
     run = read_table(folder / "modes.txt", ["time", "vref", "ready", "pd", "phk", "vdd", "idd"])
     reference = read_table(folder / "wake_ref.txt", ["time", "vref", "phk"])
-    time, vref, supply = run["time"], run["vref"], run["vdd"]
+    time, supply = run["time"], run["vdd"]
     nominal = supply[0]
     half = 0.5 * nominal
 
@@ -199,12 +206,7 @@ def modes(folder):
         raise MeasureError("READY never rises after the last release")
     ready = final_rises[0]
 
-    steady, _ = settled_reference(reference)
-    edges = kick_times(run)
-    judged = edges[(edges >= ready) & (edges + KICK_DELAY <= time[-1])]
-    if len(judged) < LEAST_KICKS:
-        raise MeasureError(f"only {len(judged)} kicks follow READY, fewer than {LEAST_KICKS}")
-    error = np.max(np.abs(value_at(time, vref, judged + KICK_DELAY) - steady))
+    _, error, _ = hold_error(run, reference, ready)
     return {
         "ready_us": 1e6 * (ready - last_event),
         "err_mv": 1e3 * error,
