@@ -12,7 +12,7 @@ Tafra mode changes with the sequencer in d_cosim
 
 .param case={mode}
 .param reference=0
-.param stop=14.5u
+.param stop=15.5u
 .csparam stop={stop}
 
 * SUPPLY

@@ -6,9 +6,9 @@ Tafra power-down current with the sequencer as kit gates
 * Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
 .option klu
 
-* The operating point in power-down does not converge at the fast corner with the extracted core,
-* so each run starts from zero (uic) and the current is taken after 1 us of settling.
-.option rshunt=1e12
+* The operating point in power-down converges at the fast corner with the extracted core only
+* with a shunt on every node and gmin stepping first.
+.option rshunt=1e12 noopiter
 
 .param vref_start=0 vref_at_supply=0
 
@@ -21,29 +21,40 @@ rpd pd_source pd 1k
 
 xdut vdd 0 pd clk vref ready tafra
 
-* VREF floats in power-down, so it is started at 0 V, 0.6 V and VDD in turn.
-.ic v(vref)={vref_at_supply ? vdd : vref_start}
+* VREF floats in power-down, so it is set to 0 V, 0.6 V and VDD in turn. An operating point with
+* VREF held there does not converge at fast, so the run starts from the free operating point and a
+* switch sets VREF from 10 to 110 ns, then lets it float.
+vset vref_set 0 {vref_at_supply ? vdd : vref_start}
+sset vref_set vref set_on 0 vref_switch
+vseton set_on 0 pwl(0 0 10n 0 11n 1 110n 1 111n 0)
+.model vref_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 .control
 save i(vdd) v(vref)
 
 alterparam vref_start=0
 reset
-tran 5n 2u uic
-meas tran idd_0v avg i(vdd) from=1u to=2u
+tran 5n 3u
+meas tran idd_0v_early avg i(vdd) from=1u to=2u
+meas tran idd_0v avg i(vdd) from=2u to=3u
 set idd_0v = "$&idd_0v"
+set idd_0v_early = "$&idd_0v_early"
 
 alterparam vref_start=0.6
 reset
-tran 5n 2u uic
-meas tran idd_mid avg i(vdd) from=1u to=2u
+tran 5n 3u
+meas tran idd_mid_early avg i(vdd) from=1u to=2u
+meas tran idd_mid avg i(vdd) from=2u to=3u
 set idd_mid = "$&idd_mid"
+set idd_mid_early = "$&idd_mid_early"
 
 alterparam vref_at_supply=1
 reset
-tran 5n 2u uic
-meas tran idd_vdd avg i(vdd) from=1u to=2u
+tran 5n 3u
+meas tran idd_vdd_early avg i(vdd) from=1u to=2u
+meas tran idd_vdd avg i(vdd) from=2u to=3u
 set idd_vdd = "$&idd_vdd"
+set idd_vdd_early = "$&idd_vdd_early"
 
 * WORST CASE
 * The source current flows into the source, so the supply current is its negative.
@@ -57,6 +68,11 @@ end
 if idd_vdd_na > idd_na
   let idd_na = idd_vdd_na
 end
+* The current one microsecond earlier shows that the run has settled.
+let early_0v_na = -1e9 * $idd_0v_early
+let early_mid_na = -1e9 * $idd_mid_early
+let early_vdd_na = -1e9 * $idd_vdd_early
+print early_0v_na early_mid_na early_vdd_na
 print idd_0v_na idd_mid_na idd_vdd_na idd_na
 .endc
 

@@ -39,7 +39,7 @@ set numdgt=15
 * not converge with the d_cosim bridges present. Every node at 0 V is also the
 * state after a long power-down, with the filter capacitor and decoupling empty.
 save v(vref) v(ready) v(pd) v(phk) v(vdd) i(vdd) v(xdut.fshort) v(xdut.xana.vf) v(xdut.xana.vbg)
-tran 5n 7.2u uic
+tran 5n 8u uic
 wrdata wake.txt v(vref) v(ready) v(pd) v(phk) v(vdd) i(vdd)
 
 * FILTER RESIDUE

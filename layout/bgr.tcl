@@ -47,8 +47,8 @@ set cascode_row {
     {MC1 10 1 45 VA VG P1}
     {MC2 10 1 45 VB VG P2}
     {MC3 10 1 45 VM3 VG P3}
-    {MLAC 10 1 7 VG ND LA}
-    {MLBC 10 1 7 ND ND LB}
+    {MLAC 10 1 14 VG ND LA}
+    {MLBC 10 1 14 ND ND LB}
 }
 
 set mirror_row {
@@ -77,10 +77,10 @@ set mirror_row {
     {M4 8.5 4 1 IBUF VG VR}
     {DUM 9.165 4 1 VDD VDD VDD}
     {DUM 8.5 4 1 VDD VDD VDD}
-    {MLA 8.5 4 1 LA ND VR}
-    {MLB 8.5 4 1 LB ND VR}
+    {MLA 8.5 4 2 LA ND VR}
+    {MLB 8.5 4 2 LB ND VR}
     {DUM 8.5 4 1 VDD VDD VDD}
-    {M5 8.5 2 1 NB VG VR}
+    {M5 8.5 2 2 NB VG VR}
     {M6 0.65 4 1 DET VG VR}
     {MDH 0.5 0.3 1 DET PDB VDD}
     {MBP1 0.5 0.13 1 DETB DET VDD}

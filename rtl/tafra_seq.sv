@@ -8,8 +8,8 @@ module tafra_seq (
   output logic ready
 );
 
-  localparam int unsigned OpenCount  = 52;
-  localparam int unsigned ReadyCount = 60;
+  localparam int unsigned OpenCount  = 64;
+  localparam int unsigned ReadyCount = 72;
 
   logic       clear;
   logic [1:0] sync;
