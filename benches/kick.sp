@@ -3,6 +3,9 @@ Tafra kick settling with the filter short open
 .include ../spice/tafra_analog.spice
 .include kick_load.inc
 
+* The kick load runs from the start.
+.param kicks_from_ready=0
+
 * Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
 .option klu
 

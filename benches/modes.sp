@@ -12,6 +12,8 @@ Tafra mode changes with the sequencer in d_cosim
 
 .param case={mode}
 .param reference=0
+* The ADC converts from READY on; the reference kicks from its operating point.
+.param kicks_from_ready=1
 .param stop=15.5u
 .csparam stop={stop}
 
@@ -60,6 +62,7 @@ wrdata modes.txt v(vref) v(ready) v(pd) v(phk) v(vdd) i(vdd)
 * KICKED STEADY STATE
 destroy all
 alterparam reference=1
+alterparam kicks_from_ready=0
 reset
 save v(vref) v(phk)
 tran 5n 1u

@@ -8,6 +8,8 @@ Tafra wake-up from power-down with the sequencer in d_cosim
 .option klu
 
 .param reference=0
+* The ADC converts from READY on; the reference kicks from its operating point.
+.param kicks_from_ready=1
 .param release=0.2u
 
 * The operating point of the reference fails at the slow corner without a shunt on every node, and
@@ -56,6 +58,7 @@ print vf_err_open_mv vf_err_ready_mv
 * KICKED STEADY STATE
 destroy all
 alterparam reference=1
+alterparam kicks_from_ready=0
 reset
 save v(vref) v(phk)
 tran 5n 1u

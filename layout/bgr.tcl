@@ -97,9 +97,9 @@ set mirror_row {
 }
 
 set nmos_row {
-    {MNB 5 4 2 NB NB VSS}
+    {MNB 5 4 4 NB NB VSS}
     {MNBPD 0.5 0.3 1 NB PD VSS}
-    {MT 5 4 2 NT NB VSS}
+    {MT 5 4 4 NT NB VSS}
     {DUM 10 10 1 VSS VSS VSS}
     {MIA 10 10 1 VG TA NT}
     {MIB 10 10 1 ND TB NT}

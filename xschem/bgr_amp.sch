@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=NB}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {tail reference at 0.31 of M1, L 2u sets its supply dependence; the tail sets the core loop bandwidth} 30 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MNB l=4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MNB l=4u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 lab=NB}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=NB}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l7 lab=VSS}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=PD}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
 T {bias off in power-down} 550 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MT l=4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MT l=4u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 lab=NT}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=NB}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l15 lab=VSS}
