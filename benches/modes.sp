@@ -49,6 +49,9 @@ xdut vdd 0 0 0 vref core_ok tafra_analog
 .nodeset v(vref)=0.6 v(xdut.vbg)=0.6 v(xdut.vf)=0.6
 
 .control
+* With any XSPICE device ngspice lowers trtol from its default of 7 to 1 for the whole circuit,
+* which about doubles the time points. The other transient benches run at the default.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -2,8 +2,10 @@ Tafra supply rejection at VBG, VF and VREF
 
 .include ../spice/tafra_analog.spice
 
-* The operating point of the whole analog top level needs a shunt on every node.
-.option rshunt=1e12
+* The operating point of the whole analog top level needs a shunt on every node, and on the
+* extracted core at the cold crossings also gmin stepping first and a guess at the reference.
+.option rshunt=1e12 noopiter
+.nodeset v(vref)=0.6 v(xdut.vbg)=0.6 v(xdut.vf)=0.6
 * Sparse keeps a pivot order that stalls on the extracted core's HBT nodes, so KLU solves.
 .option klu
 

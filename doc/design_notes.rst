@@ -170,16 +170,32 @@ Drawn core
   points). The drift benches solve with KLU, which gives the same drift to 0.01 ppm/C, and the
   whole-macro drift bench also shunts every node, because its operating point went singular at
   the slow corner on a floating node of the extraction.
-- On the extracted core the wake bench misses its hold row (0.567 mV at tt and 0.909 mV at fast,
-  clean-clone run of ce36785), where the schematic core read 0.071 mV at tt. VF - VBG is 0.12
-  and 0.005 mV when the short opens but 0.37 and 0.47 mV at READY, so VBG is still moving after
-  the short opens. The extraction's wiring loads slow the core's settling after wake-up. This is
-  not fixed yet.
+- On the extracted core the wake bench missed its hold row (0.567 mV at tt and 0.909 mV at fast,
+  clean-clone run of ce36785), where the schematic core read 0.071 mV at tt. Scratch runs of
+  tafra_analog alone, with the short driven from a source and no kicks, showed the cause: VBG
+  overshot to 0.83 V after the release (0.66 V on the schematic core), charged Cf through the
+  short, and was still 0.49 mV high when the short opened at tt. Copies of the extraction with
+  groups of wire capacitances removed put it on the coupling of the detector node DET to its two
+  inverters and to the amplifier's bias and input: DET then stayed between 0.5 and 0.1 V for about
+  0.5 us, and the start-up pull-down it drives pulled the gate line low for that long. Driving
+  the pull-down from the buffered detector instead made the overshoot worse (0.96 V), since the
+  pull-down then stayed fully on until DET crossed the inverter's threshold. The amplifier could
+  not pull the gate line back fast enough: its tail, a copy of 0.31 of M1's current, slewed the
+  gate line's mirror gates and the 3.5 pF compensation capacitor. The tail reference M5, the tail mirror and
+  the load are now doubled at the same current density (M5 17 um, tail mirror 20 um, loads 17 um
+  and 140 um), which took the core loop from 0.48 to 0.77 MHz at tt (phase margin 74 to 61 deg,
+  57 deg at slow, core_loop on the schematic) and left VBG 0.16 mV high at tt when the short
+  opened. The sequencer now opens the short at count 64 and raises READY at count 72 (they were
+  52 and 60), which gives the core 0.6 us more before the short opens and puts READY about
+  4.2 us after the release, within the 5 us limit.
 - In the same run the wake bench's reference (tafra_analog from its operating point) did not
   converge at slow, nor did the power-down bench at fast, on floating nodes of the extraction.
-  An operating-point guess of 0.6 V on VREF, VBG and VF lets the reference converge at slow. The
-  power-down bench starts from zero and reads 444 nA after 1 us at fast, against 220 nA from an
-  operating point on the schematic core, and it is not yet shown that 1 us is enough to settle.
+  An operating-point guess of 0.6 V on VREF, VBG and VF lets the reference converge at slow.
+  The power-down operating point converges with gmin stepping first, but not with VREF held at
+  0 V or VDD by an initial condition. The power-down bench now starts from the free operating
+  point and sets VREF through a switch from 10 to 110 ns, then lets it float; the current from
+  2 to 3 us is within 1 nA of the current from 1 to 2 us (225 nA at fast, VREF at 0 V,
+  ``signoff sim signoff/tafra.toml pd --corner fast``).
 - The planted start-up fault patched only the schematic, and its context no longer matched once
   the start-up pull-down was lengthened. With the core simulated from its extraction a schematic
   patch cannot reach the benches, so the fault now patches the schematic and the layout script

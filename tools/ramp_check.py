@@ -48,6 +48,8 @@ rpd pd 0 1k
 xdut vdd 0 pd clk vref ready tafra
 
 .control
+* ngspice would lower trtol to 1 for the d_cosim sequencer; the benches keep the default of 7.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
