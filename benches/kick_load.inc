@@ -28,13 +28,14 @@ vdump dump_source 0 pulse({vdd} 0 25.5n 200p 200p 21.8n 50n)
 rdump dump_source dump_in 50
 
 * The benches with the sequencer set kicks_from_ready: the ADC then starts converting at the first
-* falling clock edge after READY rises, outside the kick phase, and stops when READY falls. The
-* others kick from the start.
+* falling clock edge after READY rises, outside the kick phase, and stops when READY falls; its
+* sampling capacitor is emptied only while it converts. The others kick from the start.
 .if (kicks_from_ready == 1)
 xkclk kick_clkb clk vdd 0 sg13g2_inv_1
 xkrun kick_run kick_run_n kick_clkb vdd ready vdd 0 sg13g2_dfrbp_1
 xkgate kick_on kick_in kick_run vdd 0 sg13g2_and2_1
-xk vdd 0 kick_on dump_in vref phk kick_load
+xkdump dump_on dump_in kick_run vdd 0 sg13g2_and2_1
+xk vdd 0 kick_on dump_on vref phk kick_load
 .else
 xk vdd 0 kick_in dump_in vref phk kick_load
 .endif
