@@ -30,7 +30,9 @@ xwibuf ibuf 0 cparasitic c=40f
 
 * The operating point of the core and buffer fails at the slow corner without a shunt on every node,
 * and its first direct Newton step reaches NaN at ss, -20 C with fast passives, so gmin stepping goes first.
+* At sf, 1.14 V and -20 C the extracted core also needs a guess at the reference.
 .option rshunt=1e12 noopiter
+.nodeset v(vref)=0.6 v(vbg)=0.6 v(vf)=0.6
 * Sparse keeps a pivot order that stalls on the extracted core's HBT nodes, so KLU solves.
 .option klu
 

@@ -23,8 +23,8 @@ scratch runs made while designing, on the schematic, not from the sign-off run.
   55 um by 4 um under tops of 450 um by 1 um, so M1 to M3 sit at one Vsd whatever their drain),
   Q1 of 16 and Q2 of 128 separate npn13G2 units, and R1, two R2 and R3 of rppd. R2/R1 is 7.35,
   set by the drift bench, and a 15 um rppd lifts M3's cascode drain toward VA. An NMOS-input
-  error amplifier (400 um2 pair, self-cascoded load, about 3.5 pF of compensation to the
-  mirror's source rail) holds the two branch taps at 0.8 of R2 equal. A mirror leg gives IBUF,
+  error amplifier (400 um2 pair, a tail of 0.62 of M1's current, self-cascoded load, about
+  3.5 pF of compensation to the mirror's source rail) holds the two branch taps at 0.8 of R2 equal. A mirror leg gives IBUF,
   which follows 1/R.
 - **Start-up and core_ok.** A replica npn13G2 fed from the gate line judges whether Q1 carries
   its share of the branch current. Until it does, a stacked NMOS pulls the gate line low. core_ok
@@ -48,7 +48,7 @@ scratch runs made while designing, on the schematic, not from the sign-off run.
 - **Decoupling.** Twelve cap_cmim units of 74.48 um square, 100 pF in 66,600 um2.
 - **Sequencer.** tafra_seq, in SystemVerilog. PD or a low core_ok resets it asynchronously. A
   two-flop synchroniser releases a 7-bit counter on the gated 20 MHz clock. The short opens at
-  count 52 and READY rises at count 60. READY also stops the clock at the macro's NAND gate. The
+  count 64 and READY rises at count 72. READY also stops the clock at the macro's NAND gate. The
   sequencer sits behind its own power switch, and its outputs are held by PD or a low core_ok.
 
 Pins

@@ -330,31 +330,38 @@ to 21.0 mV in every seed. The 3-sigma statistic at fast was not run.
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-``make record-crossings CROSSING_BENCHES="core_loop trip loop psrr line supply_ramp"`` on the
-final design, with the drawn core extracted (core_loop runs the core's schematic). The rows are
-the specification's and the project's bars.
+``make record-crossings`` on the final design (the doubled amplifier tail and the sequencer counts
+64 and 72), with the drawn core extracted (core_loop runs the core's schematic): core_loop and
+trip from a run with ``CROSSING_BENCHES="core_loop trip"`` and the rest from a run with
+``CROSSING_BENCHES="line psrr loop supply_ramp"``. The rows are the specification's and the
+project's bars.
 
 ========================  ========  =============  ==============  =========  =============  =============
 Crossing                  Core PM   Trips          Buffer PM       PSRR       Line           Ramp hold
                           (deg)     (V)            at 70 pF (deg)  (dB)       (mV)           (mV)
 ========================  ========  =============  ==============  =========  =============  =============
-ss, 1.14 V, 85 C, wcs     77.3      1.106, 1.085   65.0            29.1       0.303 (miss)   0.255
-ff, 1.14 V, 85 C, bcs     76.8      1.096, 1.076   64.7            32.6       0.254          0.285
-ff, 1.32 V, -20 C, bcs    70.8      1.096, 1.075   58.9            36.3       0.086          0.337 (miss)
-ss, bcs, 1.14 V, -20 C    72.3      1.096, 1.076   58.2            no value   0.079          0.248
-ff, wcs, 1.32 V, 85 C     76.2      1.106, 1.085   65.8            30.2       0.204          0.231
-sf, 1.14 V, -20 C         71.8      1.098, 1.077   no value        no value   0.039          0.272
-fs, 1.14 V, -20 C         71.1      1.099, 1.078   61.8            34.2       0.096          0.236
-sf, 1.32 V, 85 C          76.9      1.098, 1.078   61.5            30.9       0.311 (miss)   0.146
-fs, 1.32 V, 85 C          76.5      1.101, 1.080   63.5            31.2       0.178          0.218
+ss, 1.14 V, 85 C, wcs     66.2      1.106, 1.085   65.0            29.2       0.365 (miss)   0.167
+ff, 1.14 V, 85 C, bcs     65.3      1.096, 1.075   64.7            32.7       0.284          0.218
+ff, 1.32 V, -20 C, bcs    55.7      1.096, 1.075   58.9            35.5       0.065          0.238
+ss, bcs, 1.14 V, -20 C    58.3      1.096, 1.075   58.2            no value   0.121          0.168
+ff, wcs, 1.32 V, 85 C     64.1      1.106, 1.085   65.8            30.3       0.226          0.134
+sf, 1.14 V, -20 C         57.3      1.098, 1.077   59.9            33.5       0.065          0.203
+fs, 1.14 V, -20 C         56.1      1.099, 1.078   61.8            33.6       0.067          0.151
+sf, 1.32 V, 85 C          65.6      1.098, 1.078   61.5            31.0       0.354 (miss)   0.038
+fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.238          0.089
 ========================  ========  =============  ==============  =========  =============  =============
 
-- The buffer column gives the margin with 70 pF. All 24 margins that converged over 70, 100 and
-  130 pF are over 50 deg, the lowest 58.2 deg. At sf, 1.14 V, -20 C the loop bench's operating
-  point does not converge on the extracted core at any decoupling value, and the psrr bench's
-  does not at that crossing or at ss MOS with bcs passives, -20 C.
-- The line excursion misses 0.3 mV at ss, 1.14 V, 85 C and at sf, 1.32 V, 85 C, where VBG alone
-  moves 0.16 mV from 1.03 to 1.32 V, and the ramp hold misses at ff, 1.32 V, -20 C. Both stay
-  listed in signoff/pending.
+- The buffer column gives the margin with 70 pF. All 27 margins over 70, 100 and 130 pF are over
+  50 deg, the lowest 58.2 deg. The loop bench at sf, 1.14 V, -20 C converged once it was given
+  the same guess at the reference as the wake bench. The psrr bench's operating point still fails
+  at ss MOS with bcs passives, 1.14 V, -20 C: an HBT's temperature limiting received NaN during
+  gmin stepping, and source stepping failed as well.
+- The line excursion misses 0.3 mV at ss, 1.14 V, 85 C (0.365 mV) and at sf, 1.32 V, 85 C
+  (0.354 mV). VBG alone moves 0.22 and 0.20 mV there from 1.03 to 1.32 V, against 0.16 mV
+  before the amplifier's tail was doubled for the wake (0.303 and 0.311 mV then). It stays
+  listed in signoff/pending. The ramp hold, which missed at ff, 1.32 V, -20 C before
+  (0.337 mV), is met at every crossing now.
+- The core loop's phase margin fell from 71 to 77 deg to 56 to 66 deg with the doubled tail,
+  the lowest at ff, 1.32 V, -20 C, against the 45 deg bar.
 - The kick, wake and startup benches were not run at the crossings on the final design.
 

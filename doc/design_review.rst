@@ -53,8 +53,10 @@ First review
      - At the slow corner Cf starts empty and R3 times Cf grows to 0.28 us, so a short that opens
        at a fixed 2.9 us leaves 0.7 to 0.9 mV on Cf, which then decays through Rf times Cf.
      - blocks wake hold
-     - Counting starts at core_ok. The short opens at count 52, nine time constants of
-       (R3 + Ron) Cf at slow, and READY follows at count 60.
+     - Counting starts at core_ok. The short opened at count 52, nine time constants of
+       (R3 + Ron) Cf at slow, and READY followed at count 60. On the extracted core the
+       start-up overshoot left VBG still settling there, so the short now opens at count 64
+       and READY follows at count 72 (design notes, drawn core).
      - wake bench at slow, which prints the VF error when the short opens and at READY
    * - R6
      - Pole-zero cancellation leaves the output pole in the output impedance, so an isolated kick
