@@ -230,6 +230,18 @@ Sequencer and top level
 - Any XSPICE instance, even one bridge on a static node, raises the accepted time points of a
   transient by about 1.8 times. With the kick load, which sets most time points, this keeps the
   wake bench at about 8 minutes of CPU against the 3-minute target.
+- The cause of the 1.8 times is ngspice itself: with any XSPICE device in the circuit it lowers
+  trtol, the truncation-error factor of its time-step control, from 7 to 1 for the whole
+  circuit. On the extracted core with the doubled amplifier tail and the counts 64 and 72 the
+  wake bench then ran over its 30-minute time-out at all three corners. The wake and mode-change
+  decks now keep the default with ``set xtrtol=7``, as every other transient bench runs. At tt
+  that run took 19.6 minutes of CPU against 54.8 minutes at trtol 1, and gave a hold error of
+  0.159 against 0.162 mV, READY at 4.17503 against 4.17502 us and the same 0.808 mW.
+- The ADC starts converting at READY in the wake and mode-change benches: a kit flop clocked on
+  the falling clock edge, reset while READY is low, gates the kick phase and keeps the sampling
+  capacitor emptied until then. The clock keeps running throughout. The hold row judges only the
+  kicks from READY on, so the kicks before READY only cost time points; the first kicks after
+  READY now also carry the start of the kicked steady state.
 - The kick load's own non-overlapping phase generator (kit NOR gates and delay inverters) cost
   about half as much CPU again as phases from the bench with kit inverters as switch drivers, with the
   same number of time points. The bench phases are used now.
