@@ -235,7 +235,7 @@ Sequencer and top level
   circuit. On the extracted core with the doubled amplifier tail and the counts 64 and 72 the
   wake bench then ran over its 30-minute time-out at all three corners. The wake and mode-change
   decks now keep the default with ``set xtrtol=7``, as every other transient bench runs. At tt
-  that run took 19.6 minutes of CPU against 54.8 minutes at trtol 1, and gave a hold error of
+  that run took 19.1 minutes of CPU against 54.8 minutes at trtol 1, and gave a hold error of
   0.159 against 0.162 mV, READY at 4.17503 against 4.17502 us and the same 0.808 mW.
 - The ADC starts converting at READY in the wake and mode-change benches: a kit flop clocked on
   the falling clock edge, reset while READY is low, gates the kick phase and keeps the sampling
