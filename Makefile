@@ -49,7 +49,7 @@ $(BUILD)/bgr/bgr.spice: $(BUILD)/xschem/bgr_core.spice $(BUILD)/xschem/bgr_amp.s
 # Magic draws the core into a fresh folder, since it would load a stale bgr.mag in place of the script's cell.
 # Magic writes rppd without EXTBlock, which is added to the copy that sign-off reads.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(PYTHON)
 
 gds: $(BUILD)/bgr/bgr.gds
 
