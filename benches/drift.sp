@@ -3,7 +3,10 @@ Tafra reference drift from -20 to 85 C at 1.2 V
 .include ../spice/tafra_analog.spice
 
 * Sparse stalls on the extracted core's temperature sweep, so KLU solves, with a shunt on every node.
-.option klu rshunt=1e12
+* The operating point at tt on the extracted core also needs gmin stepping first and a guess at
+* the reference.
+.option klu rshunt=1e12 noopiter
+.nodeset v(vref)=0.6 v(xdut.vbg)=0.6 v(xdut.vf)=0.6
 
 * SUPPLY AND CONTROLS
 * The supply is held at 1.2 V at every corner because drift is specified at that voltage.
