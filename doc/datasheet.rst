@@ -31,7 +31,7 @@ scratch runs made while designing, on the schematic, not from the sign-off run.
   is high only when the core is up and the supply detector passes. The detector compares a
   divided supply (18 and 22 unit segments, 1.83 times VBG) with VBG through an RC, has about
   20 mV of hysteresis, is off in power-down and is held off until the core is up. Its rising trip
-  is 1.096 to 1.103 V and its falling trip 1.076 to 1.082 V over the three corners (trip bench).
+  is 1.096 to 1.103 V and its falling trip 1.075 to 1.082 V over the three corners (trip bench).
 - **Layout.** bgr is drawn by one Magic Tcl script: a 12 by 12 common-centroid npn13G2 array
   with Q1's 16 units symmetric about its centre inside a ring of dummies, one interleaved block
   of unit rppd segments for R1 to R3, and the mirror and input pair in common-centroid order with
@@ -72,8 +72,8 @@ Wake-up
 Event                         Time after PD falls (tt)       Note
 ============================  =============================  ===========================
 core_ok rises                 not measured in this run       counting starts two clocks later
-short opens                   3.18 us                        count 52
-READY rises                   3.58 us                        count 60, limit 5 us
+short opens                   3.78 us                        count 64
+READY rises                   4.18 us                        count 72, limit 5 us
 ============================  =============================  ===========================
 
 Characteristics
@@ -90,9 +90,9 @@ Characteristics
      - Bench
    * - VREF, settled, whole macro
      - 0.57 to 0.63 V (0.594 to 0.606 V at tt)
-     - 0.6006 V
-     - no value
-     - 0.5983 V
+     - 0.6002 V
+     - 0.6024 V
+     - 0.5976 V
      - wake
    * - Kick error 40 ns after each 0.5 pF kick at 20 MS/s, against the settled period
      - at most 0.5 mV
@@ -108,49 +108,49 @@ Characteristics
      - kick
    * - Supply rejection at VREF, DC to 1 MHz (least, at 1 MHz)
      - at least 26 dB
-     - 32.7 dB
-     - 32.3 dB
-     - 32.9 dB
+     - 32.6 dB
+     - 32.0 dB
+     - 33.0 dB
      - psrr
    * - READY after PD release
      - at most 5 us
-     - 3.58 us
-     - no value
-     - 3.47 us
+     - 4.18 us
+     - 4.23 us
+     - 4.07 us
      - wake
    * - VREF error 40 ns after each kick from READY on
      - at most 0.5 mV
-     - 0.567 mV (missed)
-     - no value
-     - 0.909 mV (missed)
+     - 0.159 mV
+     - 0.036 mV
+     - 0.301 mV
      - wake
    * - Active power, clock and kicks running
      - at most 1.0 mW at tt
-     - 0.796 mW
+     - 0.808 mW
      -
-     - 0.963 mW
+     - 0.978 mW
      - wake
    * - Power-down current, clock running, worst of VREF at 0 V, 0.6 V and VDD
      - at most 500 nA at fast
      -
      -
-     - no value (444 nA from zero, single run)
+     - 254 nA
      - pd
    * - Drift, box method, -20 to 85 C at 1.2 V
      - at most 60 ppm/C
-     - 5.6 ppm/C
-     - 15.1 ppm/C
-     - 13.6 ppm/C
+     - 7.1 ppm/C
+     - 13.7 ppm/C
+     - 16.8 ppm/C
      - drift
    * - VBG drift of the core alone, -20 to 85 C at 1.2 V
      - at most 60 ppm/C
-     - 6.9 ppm/C
-     - 12.7 ppm/C
-     - 11.8 ppm/C
+     - 8.4 ppm/C
+     - 11.6 ppm/C
+     - 15.0 ppm/C
      - core_drift
    * - Untrimmed VREF sigma over mean, 40 fixed seeds
      - at most 1.2 %
-     - 0.82 %
+     - 1.09 %
      -
      -
      - mismatch
@@ -174,47 +174,45 @@ Characteristics
      - loop
    * - Core loop phase margin (schematic core)
      - at least 45 deg
-     - 74.3 deg
-     - 71.7 deg
-     - 76.4 deg
+     - 61.2 deg
+     - 57.1 deg
+     - 64.8 deg
      - core_loop
    * - VBG 20 us after a 100 ns and a 1 ms supply ramp
      - 0.57 to 0.63 V
      - 0.598, 0.600 V
-     - 0.599, 0.603 V
+     - 0.599, 0.602 V
      - 0.596, 0.598 V
      - startup
    * - VREF excursion, DC supply sweep 1.03 to 1.32 V
      - project, at most 0.3 mV
-     - 0.103 mV
-     - 0.047 mV
-     - 0.254 mV
+     - 0.148 mV
+     - 0.081 mV
+     - 0.284 mV
      - line
    * - Supply detector rising and falling trip
      - project, at most 1.14 V and at least 1.03 V
-     - 1.099, 1.079 V
+     - 1.099, 1.078 V
      - 1.103, 1.082 V
-     - 1.096, 1.076 V
+     - 1.096, 1.075 V
      - trip
    * - VREF at core_ok on a 1 ms supply ramp, against its final value
      - project, at most 0.3 mV
-     - 0.245 mV
-     - 0.248 mV
-     - 0.202 mV
+     - 0.152 mV
+     - 0.171 mV
+     - 0.107 mV
      - supply_ramp
    * - Integrated VREF noise, 1 kHz to 20 MHz, estimated from .noise (stretch)
      - at most 100 uVrms
-     - 106.8 uVrms
-     - 94.6 uVrms
-     - 124.0 uVrms
+     - 105.0 uVrms
+     - 93.2 uVrms
+     - 121.7 uVrms
      - noise
 
-Every figure comes from the clean-clone run of ``.ci/run`` on commit ce36785, with the drawn core
-extracted, except the power-down figure, which comes from a single ``signoff sim`` run of the
-changed deck. The isolated-kick residue, the loop gain and Rz times gm2 are printed by the same
-benches in that run. "no value" marks a run whose operating point did not converge. The
-noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
-devices are silent in transient.
+Every figure comes from the clean-clone run of ``.ci/run`` on commit c3d732e, with the drawn core
+extracted. The isolated-kick residue, the loop gain, Rz times gm2 and the active power at fast
+are printed by the same benches in that run. The noise figure is an estimate from .noise,
+because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Power-down current is judged at fast only and active power at tt only, as the specification
 states them. Drift is taken at 1.2 V at every process corner.
@@ -227,9 +225,13 @@ Limits of this cut
 - The Python model, the logic bench, the reset test and the sequencer's flow are not built.
 - The integrated noise misses the stretch figure of 100 uVrms at tt and fast. The folded
   buffer's top mirror added about 15 uVrms to the core's noise through the filter.
-- The wake bench takes about 10 minutes of CPU at one corner against a 3-minute target.
-- At three crossed corners a project row is missed (line excursion 0.303 and 0.311 mV at ss and
-  sf, 85 C, and the supply-ramp hold 0.337 mV at ff, 1.32 V, -20 C), and at two the operating
-  point of the loop or psrr bench does not converge. The design notes give the figures.
-- The 100 us supply ramp of the whole macro with the kicks running, the mode-change runs and the
-  40-seed runs at slow and fast have no result on this design yet.
+- The wake bench takes about 20 minutes of CPU at one corner against a 3-minute target, and
+  the clean-clone run took 35.6 minutes against a 30-minute aim.
+- At two crossed corners the line excursion misses its project bar of 0.3 mV (0.365 mV at ss,
+  1.14 V, 85 C and 0.354 mV at sf, 1.32 V, 85 C), and at one the psrr bench's operating point
+  does not converge. The kick bench gave a figure at five crossings, and the wake and startup
+  benches were run at none. The design notes give the figures.
+- The untrimmed sigma of 1.09 % leaves less margin to 1.2 % than the 0.82 % of the previous
+  design. It was not analysed further.
+- The 100 us supply ramp of the whole macro with the kicks running and the 40-seed runs at slow
+  and fast have no result on this design yet.
