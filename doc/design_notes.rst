@@ -205,7 +205,16 @@ Drawn core
   corner and crossing run.
 - The clean-clone run of ce36785 took about 32 minutes to the end of the tafra sign-off, over
   the 30-minute aim. The wake bench on the extracted core (about 25 minutes a corner) and the
-  40 start-up runs of the mismatch row set most of it.
+  40 start-up runs of the mismatch row set most of it. The clean-clone run of c3d732e, with the
+  wake bench's trtol kept at 7 and six mode-change runs at the lowest priority beside it, took
+  2137 s (35.6 minutes) in all, 1657 s of it in the tafra benches; it is still over the aim.
+- The clean-clone run of 505ca5f failed on the drift bench at tt: its operating point on the extracted core with the doubled amplifier tail failed
+  gmin and source stepping, with an HBT's temperature limiting receiving NaN. The drift bench now
+  steps gmin first and guesses the reference at 0.6 V, as the wake and psrr benches do; it then
+  reads 7.1, 13.7 and 16.8 ppm/C at tt, slow and fast.
+- With the doubled amplifier tail the untrimmed sigma reads 1.09 % over the same 40 seeds
+  (0.82 % before), against 1.2 %. The extraction now holds more device instances, so the seeds
+  may fall on other devices; the change was not analysed further.
 - The core loop bench breaks the loop between the amplifier output and the gate line. The drawn
   core joins them in one net, so that bench runs the core's schematic leaves, and the row
   core_phase_margin is shown on the schematic.
