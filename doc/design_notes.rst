@@ -184,8 +184,9 @@ Drawn core
   gate line's mirror gates and the 3.5 pF compensation capacitor. The tail reference M5, the tail mirror and
   the load are now doubled at the same current density (M5 17 um, tail mirror 20 um, loads 17 um
   and 140 um), which took the core loop from 0.48 to 0.77 MHz at tt (phase margin 74 to 61 deg,
-  57 deg at slow, core_loop on the schematic) and left VBG 0.16 mV high at tt when the short
-  opened. The sequencer now opens the short at count 64 and raises READY at count 72 (they were
+  57 deg at slow, core_loop on the schematic). In a scratch run with M5 and the load doubled,
+  before the tail mirror was widened to match, VBG was 0.16 mV high at tt when the short opened
+  at the old count. The sequencer now opens the short at count 64 and raises READY at count 72 (they were
   52 and 60), which gives the core 0.6 us more before the short opens and puts READY about
   4.2 us after the release, within the 5 us limit.
 - In the same run the wake bench's reference (tafra_analog from its operating point) did not
