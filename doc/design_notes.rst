@@ -188,7 +188,9 @@ Drawn core
   before the tail mirror was widened to match, VBG was 0.16 mV high at tt when the short opened
   at the old count. The sequencer now opens the short at count 64 and raises READY at count 72 (they were
   52 and 60), which gives the core 0.6 us more before the short opens and puts READY about
-  4.2 us after the release, within the 5 us limit.
+  4.2 us after the release, within the 5 us limit. In the clean-clone run of c3d732e READY
+  rises 4.18, 4.23 and 4.07 us after the release at tt, slow and fast, the hold error is 0.159,
+  0.036 and 0.301 mV, and VF - VBG is 0.098, 0.103 and -0.097 mV when the short opens.
 - In the same run the wake bench's reference (tafra_analog from its operating point) did not
   converge at slow, nor did the power-down bench at fast, on floating nodes of the extraction.
   An operating-point guess of 0.6 V on VREF, VBG and VF lets the reference converge at slow.
