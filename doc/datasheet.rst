@@ -229,7 +229,7 @@ Limits of this cut
   the clean-clone run took 35.6 minutes against a 30-minute aim.
 - At two crossed corners the line excursion misses its project bar of 0.3 mV (0.365 mV at ss,
   1.14 V, 85 C and 0.354 mV at sf, 1.32 V, 85 C), and at one the psrr bench's operating point
-  does not converge. The kick bench gave a figure at five crossings, and the wake and startup
+  does not converge. The kick bench gave a figure at seven crossings, and the wake and startup
   benches were run at none. The design notes give the figures.
 - The untrimmed sigma of 1.09 % leaves less margin to 1.2 % than the 0.82 % of the previous
   design. It was not analysed further.

@@ -387,11 +387,13 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   (0.337 mV), is met at every crossing now.
 - The core loop's phase margin fell from 71 to 77 deg to 56 to 66 deg with the doubled tail,
   the lowest at ff, 1.32 V, -20 C, against the 45 deg bar.
-- The kick bench (``signoff sim tools/crossings.toml kick``, its figures read from the run
-  folders with ``tools/measure.py kick``) gives 0.161, 0.018, 0.020, 0.050 and 0.016 mV at ss,
-  1.14 V, 85 C; ff, 1.14 V, 85 C; ff, 1.32 V, -20 C; ff with wcs passives, 1.32 V, 85 C; and fs,
-  1.14 V, -20 C. At ss MOS with bcs passives, -20 C, and at sf, 1.14 V, -20 C, its first time
-  point failed on one npn13G2 of the extraction (timestep too small). The runs at sf and fs,
-  1.32 V, 85 C were stopped after about 6 minutes of CPU to free the cores for CI, unfinished.
+- The kick bench (``signoff sim tools/crossings.toml kick``) gives 0.161, 0.018, 0.020, 0.050,
+  0.016, 0.056 and 0.038 mV at ss, 1.14 V, 85 C; ff, 1.14 V, 85 C; ff, 1.32 V, -20 C; ff with
+  wcs passives, 1.32 V, 85 C; fs, 1.14 V, -20 C; sf, 1.32 V, 85 C; and fs, 1.32 V, 85 C. The
+  first five were read from the run folders with ``tools/measure.py kick`` after the run was
+  stopped, and the last two come from a run of their own, which took about 7 minutes of CPU each:
+  the stall at 85 C with sf and fs MOS seen on the first cut is gone with KLU. At ss MOS with bcs
+  passives, -20 C, and at sf, 1.14 V, -20 C, its first time point failed on one npn13G2 of the
+  extraction (timestep too small).
 - The wake and startup benches were not run at the crossings on the final design.
 
