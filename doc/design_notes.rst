@@ -394,6 +394,9 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   stopped, and the last two come from a run of their own, which took about 7 minutes of CPU each:
   the stall at 85 C with sf and fs MOS seen on the first cut is gone with KLU. At ss MOS with bcs
   passives, -20 C, and at sf, 1.14 V, -20 C, its first time point failed on one npn13G2 of the
-  extraction (timestep too small).
+  extraction (timestep too small). A scratch copy of the kick deck with gmin stepping first and
+  the guess of 0.6 V at the reference, as the loop, psrr, drift and wake benches now have, gave
+  0.109 and 0.037 mV there. The kick bench itself was not changed, because the last clean-clone
+  run had already been made.
 - The wake and startup benches were not run at the crossings on the final design.
 
