@@ -335,6 +335,31 @@ script edits copies of the netlists in its own folder under build/, never the pr
   The first cut read 5.18 mV at tt, and a version of the detector fed straight from VBG passed at
   0.881 V at slow with VREF 77 mV off.
 
+Mode changes
+~~~~~~~~~~~~
+
+Design review L3, ``make record-modes`` on the final design (tools/records.toml, extracted
+core, tt and slow, run beside the clean-clone CI run at the lowest priority). READY is timed from
+the last PD release or supply recovery, and the hold error is judged from READY on against the
+wake bench's reference.
+
+=======================================  ===============  ===============  ==================
+Mode                                     READY (tt, slow)  Hold (tt, slow)  READY fell
+=======================================  ===============  ===============  ==================
+1: 1 us power-down after a settled run   4.08, 4.13 us    0.212, 0.292 mV  once, at PD
+2: PD high for 100 ns at 2 us into wake  5.63, 7.48 us    0.126, 0.079 mV  never (still low)
+3: supply dip to 1.0 V for 2 us          4.38, 5.28 us    0.120, 0.078 mV  once, in the dip
+=======================================  ===============  ===============  ==================
+
+- Mode 2 misses the 5 us READY limit at both corners: after the second release READY comes
+  1.4 us (tt) and 3.3 us (slow) later than after a release from a long power-down. This was not
+  analysed in this change. A likely cause, not yet checked on the waveforms, is that core_ok
+  waits for VBG's start-up overshoot: the detector's rising trip is 1.83 times VBG, so while VBG
+  overshoots the trip sits above the supply. It stays open in signoff/pending.
+- Mode 3 recovers from the dip with READY 4.38 and 5.28 us after the supply returns. The
+  specification times READY from a PD release only, so no limit applies; the slow figure is
+  given here for the next review.
+
 Detector trips
 ~~~~~~~~~~~~~~
 
