@@ -343,13 +343,13 @@ core, tt and slow, run beside the clean-clone CI run at the lowest priority). RE
 the last PD release or supply recovery, and the hold error is judged from READY on against the
 wake bench's reference.
 
-=======================================  ===============  ===============  ==================
+=======================================  ================  ===============  =================
 Mode                                     READY (tt, slow)  Hold (tt, slow)  READY fell
-=======================================  ===============  ===============  ==================
-1: 1 us power-down after a settled run   4.08, 4.13 us    0.212, 0.292 mV  once, at PD
-2: PD high for 100 ns at 2 us into wake  5.63, 7.48 us    0.126, 0.079 mV  never (still low)
-3: supply dip to 1.0 V for 2 us          4.38, 5.28 us    0.120, 0.078 mV  once, in the dip
-=======================================  ===============  ===============  ==================
+=======================================  ================  ===============  =================
+1: 1 us power-down after a settled run   4.08, 4.13 us     0.212, 0.292 mV  once, at PD
+2: PD high for 100 ns at 2 us into wake  5.63, 7.48 us     0.126, 0.079 mV  never (still low)
+3: supply dip to 1.0 V for 2 us          4.38, 5.28 us     0.120, 0.078 mV  once, in the dip
+=======================================  ================  ===============  =================
 
 - Mode 2 misses the 5 us READY limit at both corners: after the second release READY comes
   1.4 us (tt) and 3.3 us (slow) later than after a release from a long power-down. This was not
@@ -365,12 +365,12 @@ Detector trips
 
 The trip bench on the schematic over mismatch seeds (40 at tt, 40 at slow):
 
-=======  ======================================  ======================================
-Corner   Rising trip, mean, sigma, mean + 3 sigma  Falling trip, mean, sigma, mean - 3 sigma
-=======  ======================================  ======================================
-tt       1.0990 V, 10.4 mV, 1.1300 V              1.0786 V, 10.2 mV, 1.0480 V
-slow     1.1018 V, 9.4 mV, 1.1301 V               1.0813 V, 9.2 mV, 1.0535 V
-=======  ======================================  ======================================
+======  ========================================  =========================================
+Corner  Rising trip, mean, sigma, mean + 3 sigma  Falling trip, mean, sigma, mean - 3 sigma
+======  ========================================  =========================================
+tt      1.0990 V, 10.4 mV, 1.1300 V               1.0786 V, 10.2 mV, 1.0480 V
+slow    1.1018 V, 9.4 mV, 1.1301 V                1.0813 V, 9.2 mV, 1.0535 V
+======  ========================================  =========================================
 
 At slow 3 of the 40 seeds gave no figure (two operating points failed gmin stepping and one run
 was stopped unfinished), so the slow statistic is over 37 seeds. The hysteresis lies from 20.2
