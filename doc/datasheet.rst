@@ -233,5 +233,8 @@ Limits of this cut
   benches were run at none. The design notes give the figures.
 - The untrimmed sigma of 1.09 % leaves less margin to 1.2 % than the 0.82 % of the previous
   design. It was not analysed further.
+- PD pulsed high for 100 ns at 2 us into a wake delays READY to 5.63 us (tt) and 7.48 us
+  (slow) after the last release, over the 5 us limit (``make record-modes``; the cause is not
+  yet found). After a 1 us power-down READY comes in 4.08 and 4.13 us.
 - The 100 us supply ramp of the whole macro with the kicks running and the 40-seed runs at slow
   and fast have no result on this design yet.

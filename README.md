@@ -76,7 +76,8 @@ The wake hold row, missed on the extracted core in the previous clean-clone run 
 0.909 mV at tt and fast), is met now. The start-up overshoot left VBG settling when the filter
 short opened; the core amplifier's tail was doubled and the short now opens at count 64, with
 READY at count 72 (design notes, drawn core). The crossed corners, where the line excursion still
-misses 0.3 mV at two of them, are in the design notes.
+misses 0.3 mV at two of them, and the mode-change runs, where a 100 ns PD pulse during a wake
+delays READY past 5 us, are in the design notes.
 
 The planted faults are caught in the same run: the start-up gate (`tests/faults/startup_gate.patch`,
 in the schematic and the layout) fails the startup row, one Q2 emitter left open
