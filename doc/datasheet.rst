@@ -4,7 +4,8 @@ Tafra datasheet
 Tafra is a buffered 0.6 V bandgap reference for the 10-bit pipelined ADC of an SG13G2 receiver.
 It supplies VREF to the ADC's switched-capacitor stages, carries 100 pF of decoupling on the
 macro, and powers down between bursts. After power-down is released it raises READY within
-5 us, and from then on VREF stays within 0.5 mV of its kicked steady state.
+5 us, and from then on VREF stays within 0.5 mV of its kicked steady state. A PD pulse of
+100 ns during a wake still delays READY past 5 us (Limits of this cut).
 
 The bandgap core (bgr) is drawn, and every figure of a bench that includes it comes from its
 extraction. The filter, buffer, decoupling and the wires between the blocks are still schematics

@@ -177,20 +177,23 @@ Drawn core
   short, and was still 0.49 mV high when the short opened at tt. Copies of the extraction with
   groups of wire capacitances removed put it on the coupling of the detector node DET to its two
   inverters and to the amplifier's bias and input: DET then stayed between 0.5 and 0.1 V for about
-  0.5 us, and the start-up pull-down it drives pulled the gate line low for that long. Driving
-  the pull-down from the buffered detector instead made the overshoot worse (0.96 V), since the
-  pull-down then stayed fully on until DET crossed the inverter's threshold. The amplifier could
-  not pull the gate line back fast enough: its tail, a copy of 0.31 of M1's current, slewed the
-  gate line's mirror gates and the 3.5 pF compensation capacitor. The tail reference M5, the tail mirror and
-  the load are now doubled at the same current density (M5 17 um, tail mirror 20 um, loads 17 um
-  and 140 um), which took the core loop from 0.48 to 0.77 MHz at tt (phase margin 74 to 61 deg,
-  57 deg at slow, core_loop on the schematic). In a scratch run with M5 and the load doubled,
-  before the tail mirror was widened to match, VBG was 0.16 mV high at tt when the short opened
-  at the old count. The sequencer now opens the short at count 64 and raises READY at count 72 (they were
-  52 and 60), which gives the core 0.6 us more before the short opens and puts READY about
-  4.2 us after the release, within the 5 us limit. In the clean-clone run of c3d732e READY
-  rises 4.18, 4.23 and 4.07 us after the release at tt, slow and fast, the hold error is 0.159,
-  0.036 and 0.301 mV, and VF - VBG is 0.098, 0.103 and -0.097 mV when the short opens.
+  0.5 us, and the start-up pull-down it drives pulled the gate line low for that long. A filter
+  short of 4 and 6 um devices at 0.13 um, tried first in a scratch run, left the tail unchanged
+  and raised the step that the short's charge puts on VF when it opens (0.16 mV on the schematic
+  core), so the short kept its 0.5 um devices. Driving the pull-down from the buffered detector
+  instead made the overshoot worse (0.96 V), since the pull- down then stayed fully on until DET
+  crossed the inverter's threshold. The amplifier could not pull the gate line back fast enough:
+  its tail, a copy of 0.31 of M1's current, slewed the gate line's mirror gates and the 3.5 pF
+  compensation capacitor. The tail reference M5, the tail mirror and the load are now doubled at
+  the same current density (M5 17 um, tail mirror 20 um, loads 17 um and 140 um), which took the
+  core loop from 0.48 to 0.77 MHz at tt (phase margin 74 to 61 deg, 57 deg at slow, core_loop on
+  the schematic). In a scratch run with M5 and the load doubled, before the tail mirror was
+  widened to match, VBG was 0.16 mV high at tt when the short opened at the old count. The
+  sequencer now opens the short at count 64 and raises READY at count 72 (they were 52 and 60),
+  which gives the core 0.6 us more before the short opens and puts READY about 4.2 us after the
+  release, within the 5 us limit. In the clean-clone run of c3d732e READY rises 4.18, 4.23 and
+  4.07 us after the release at tt, slow and fast, the hold error is 0.159, 0.036 and 0.301 mV, and
+  VF - VBG is 0.098, 0.103 and -0.097 mV when the short opens.
 - In the same run the wake bench's reference (tafra_analog from its operating point) did not
   converge at slow, nor did the power-down bench at fast, on floating nodes of the extraction.
   An operating-point guess of 0.6 V on VREF, VBG and VF lets the reference converge at slow.
@@ -211,10 +214,23 @@ Drawn core
   40 start-up runs of the mismatch row set most of it. The clean-clone run of c3d732e, with the
   wake bench's trtol kept at 7 and six mode-change runs at the lowest priority beside it, took
   2137 s (35.6 minutes) in all, 1657 s of it in the tafra benches; it is still over the aim.
-- The clean-clone run of 505ca5f failed on the drift bench at tt: its operating point on the extracted core with the doubled amplifier tail failed
-  gmin and source stepping, with an HBT's temperature limiting receiving NaN. The drift bench now
-  steps gmin first and guesses the reference at 0.6 V, as the wake and psrr benches do; it then
-  reads 7.1, 13.7 and 16.8 ppm/C at tt, slow and fast.
+- The clean-clone run of 505ca5f failed on the drift bench at tt: its operating point on the
+  extracted core with the doubled amplifier tail failed gmin and source stepping, with an HBT's
+  temperature limiting receiving NaN. The drift bench now steps gmin first and guesses the
+  reference at 0.6 V, as the wake and psrr benches do; it then reads 7.1, 13.7 and 16.8 ppm/C at
+  tt, slow and fast.
+- The first tail change doubled M5 and the load but left the tail mirror (MNB, MT) as it was, so
+  the mirror ran at twice its current density, NB rose and the detector's comparator, biased from
+  NB, drew twice its current. The line bench then read 0.382 mV at fast (signoff run on the
+  working tree that became 02ebf0d, extracted core). The tail mirror is now doubled too, so NB and
+  the comparator's bias are as before; the line bench then read 0.148, 0.081 and 0.284 mV at tt,
+  slow and fast.
+- The first clean-clone run of this change stopped at the GDS step: the EXTBlock step ran with
+  ``$(PYTHON_EXE)``, which is set in the working shell but not under an empty environment, so
+  make tried to execute the script itself. It now runs with the project's ``$(PYTHON)``.
+- The mode-change runs, twice as long as the wake bench, ran over the 30-minute time-out at tt
+  with the kicks running (killed at about 26 minutes of CPU each). tools/records.toml, which
+  gates nothing in CI, now sets ``patience = 3``.
 - With the doubled amplifier tail the untrimmed sigma reads 1.09 % over the same 40 seeds
   (0.82 % before), against 1.2 %. The extraction now holds more device instances, so the seeds
   may fall on other devices; the change was not analysed further.
@@ -338,8 +354,9 @@ script edits copies of the netlists in its own folder under build/, never the pr
 Mode changes
 ~~~~~~~~~~~~
 
-Design review L3, ``make record-modes`` on the final design (tools/records.toml, extracted
-core, tt and slow, run beside the clean-clone CI run at the lowest priority). READY is timed from
+Design review L3, ``make record-modes`` on commit 51a6a44, which has the circuit and decks of
+c3d732e but for the drift bench (tools/records.toml, extracted core, tt and slow, run beside the
+clean-clone CI run at the lowest priority). READY is timed from
 the last PD release or supply recovery, and the hold error is judged from READY on against the
 wake bench's reference.
 
@@ -381,9 +398,10 @@ Crossed corners
 
 ``make record-crossings`` on the final design (the doubled amplifier tail and the sequencer counts
 64 and 72), with the drawn core extracted (core_loop runs the core's schematic): core_loop and
-trip from a run with ``CROSSING_BENCHES="core_loop trip"`` and the rest from a run with
-``CROSSING_BENCHES="line psrr loop supply_ramp"``. The rows are the specification's and the
-project's bars.
+trip from a run with ``CROSSING_BENCHES="core_loop trip"`` on commit 3dc1d7e, and the rest from a
+run with ``CROSSING_BENCHES="line psrr loop supply_ramp"`` on the working tree that became commit
+cd04527. Both have the circuit of c3d732e; the commits between change no part of the circuit. The
+rows are the specification's and the project's bars.
 
 ========================  ========  =============  ==============  =========  =============  =============
 Crossing                  Core PM   Trips          Buffer PM       PSRR       Line           Ramp hold
@@ -413,15 +431,15 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
 - The core loop's phase margin fell from 71 to 77 deg to 56 to 66 deg with the doubled tail,
   the lowest at ff, 1.32 V, -20 C, against the 45 deg bar.
 - The kick bench (``signoff sim tools/crossings.toml kick``) gives 0.161, 0.018, 0.020, 0.050,
-  0.016, 0.056 and 0.038 mV at ss, 1.14 V, 85 C; ff, 1.14 V, 85 C; ff, 1.32 V, -20 C; ff with
-  wcs passives, 1.32 V, 85 C; fs, 1.14 V, -20 C; sf, 1.32 V, 85 C; and fs, 1.32 V, 85 C. The
-  first five were read from the run folders with ``tools/measure.py kick`` after the run was
-  stopped, and the last two come from a run of their own, which took about 7 minutes of CPU each:
-  the stall at 85 C with sf and fs MOS seen on the first cut is gone with KLU. At ss MOS with bcs
-  passives, -20 C, and at sf, 1.14 V, -20 C, its first time point failed on one npn13G2 of the
-  extraction (timestep too small). A scratch copy of the kick deck with gmin stepping first and
-  the guess of 0.6 V at the reference, as the loop, psrr, drift and wake benches now have, gave
-  0.109 and 0.037 mV there. The kick bench itself was not changed, because the last clean-clone
-  run had already been made.
+  0.016, 0.056 and 0.038 mV at ss, 1.14 V, 85 C; ff, 1.14 V, 85 C; ff, 1.32 V, -20 C; ff with wcs
+  passives, 1.32 V, 85 C; fs, 1.14 V, -20 C; sf, 1.32 V, 85 C; and fs, 1.32 V, 85 C. The first
+  five were read from the run folders with ``tools/measure.py kick`` after the run on the working
+  tree of cd04527 was stopped, and the last two come from a run of their own on ad5a6ca, which
+  took about 7 minutes of CPU each: the stall at 85 C with sf and fs MOS seen on the first cut is
+  gone with KLU. At ss MOS with bcs passives, -20 C, and at sf, 1.14 V, -20 C, its first time
+  point failed on one npn13G2 of the extraction (timestep too small). A scratch copy of the kick
+  deck with gmin stepping first and the guess of 0.6 V at the reference, as the loop, psrr, drift
+  and wake benches now have, gave 0.109 and 0.037 mV there. The kick bench itself was not changed,
+  because the last clean-clone run had already been made.
 - The wake and startup benches were not run at the crossings on the final design.
 

@@ -47,8 +47,9 @@ Figures are from the clean-clone run of `.ci/run` on commit c3d732e (`signoff ru
 signoff/bgr.toml and signoff/tafra.toml, empty HOME), with the drawn core extracted in every
 bench that includes it and the rest on the schematic with estimated wire loads. That run ended in
 SIGNOFF PASS for bgr and SIGNOFF OPEN for tafra: every binding row of the specification is met at
-tt, slow and fast, and what fails is on the list of open items (the model, logic and flow rows,
-not built yet). Nothing is from the model.
+tt, slow and fast by the benches that CI runs, and what fails is on the list of open items (the
+model, logic and flow rows, not built yet). Outside CI, the recorded mode-change run finds READY
+later than 5 us after a 100 ns PD pulse during a wake (below). Nothing is from the model.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
