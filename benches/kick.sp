@@ -9,8 +9,11 @@ Tafra kick settling with the filter short open
 * Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
 .option klu
 
-* The operating point of the whole macro fails at the slow corner without a shunt on every node.
-.option rshunt=1e12
+* The operating point of the whole macro fails at the slow corner without a shunt on every node,
+* and on the extracted core at the cold crossings also without gmin stepping first and a guess at
+* the reference.
+.option rshunt=1e12 noopiter
+.nodeset v(vref)=0.6 v(xdut.vbg)=0.6 v(xdut.vf)=0.6
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
