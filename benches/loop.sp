@@ -17,7 +17,7 @@ xsh sh shb vdd 0 sg13g2_inv_1
 * CORE AND FILTER
 * The buffer takes its bias current and input from the real core, so both follow the corner as in the macro.
 xbgr vdd 0 pdi pdb vbg ibuf core_ok bgr
-xflt vdd 0 vbg vf sh shb vref_filter
+xflt vdd 0 vbg vf sh shb pdi vref_filter
 
 * BUFFER AND DECOUPLING
 xdut vdd 0 pdi pdb vf fb ibuf vref vref_buf

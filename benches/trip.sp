@@ -21,7 +21,7 @@ xsh sh shb vdd 0 sg13g2_inv_1
 
 * CORE AND FILTER
 xbgr vdd 0 pdi pdb vbg ibuf ok bgr
-xflt vdd 0 vbg vf sh shb vref_filter
+xflt vdd 0 vbg vf sh shb pdi vref_filter
 
 * LOADS
 xibuf ibuf ibuf 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1

@@ -14,7 +14,7 @@ xsh sh shb VDD VSS sg13g2_inv_1
 
 * BLOCKS
 xbgr VDD VSS pdi pdb vbg ibuf core_ok_int bgr
-xflt VDD VSS vbg vf sh shb vref_filter
+xflt VDD VSS vbg vf sh shb pdi vref_filter
 xbuf VDD VSS pdi pdb vf VREF ibuf VREF vref_buf
 xdec VREF VSS vref_decap
 xok CORE_OK core_ok_int VDD VSS sg13g2_buf_1

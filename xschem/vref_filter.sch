@@ -10,6 +10,7 @@ C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=VBG}
 C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=VF}
 C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=SH}
 C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=SHB}
+C {devices/ipin.sym} -400 -160 0 0 {name=p7 lab=PD}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5u l=485.8u model=rppd body=VSS spiceprefix=X b=11 m=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=VBG}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=VF}
@@ -30,3 +31,10 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=SHB}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l11 lab=VF}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l12 lab=VDD}
 T {wider to balance injected charge} 840 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VF}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PD}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
+T {empties Cf in power-down; thick oxide} 1140 60 0 0 0.2 0.2 {}
+T {leaks 17 pA at ff, 85 C against 9 nA thin} 1140 80 0 0 0.2 0.2 {}
