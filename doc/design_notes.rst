@@ -273,6 +273,25 @@ Sequencer and top level
 - The kick load's own non-overlapping phase generator (kit NOR gates and delay inverters) cost
   about half as much CPU again as phases from the bench with kit inverters as switch drivers, with the
   same number of time points. The bench phases are used now.
+- A PD pulse of 100 ns at 2 us into a wake put READY 5.63 us (tt) and 7.48 us (slow) after the
+  last release (mode 2 of ``make record-modes`` on 51a6a44). Runs of tafra_analog alone with
+  the short held closed, extracted core, commit 4128a05, showed the cause. The short is closed
+  in power-down, so Cf kept 0.43 V through the pulse while the core had not emptied. The
+  restarted core overshot VBG to 0.87 V (0.80 V from a long power-down) and charged Cf to
+  0.82 V, which then fell back through R3 over about 1 us. The supply detector's reference
+  follows VBG through its filter, rose above the divided supply, and dropped core_ok again
+  1.1 us after it had risen, so the count began again (tt); at slow core_ok did not rise again
+  before 6 us. Fix: a thick-oxide NMOS (sg13_hv_nmos, 2/0.45 um) empties Cf in power-down, so
+  every wake starts from an empty filter. A thin-oxide device leaks 8.9 nA at ff and 85 C with
+  0.6 V across it, 26 mV over the 3 Mohm filter resistor; the thick-oxide one leaks 8.5 pA a um
+  of width (about 51 uV with 2 um) and sinks 62 uA at ss and -20 C, enough to empty the 5 pF in
+  the 100 ns pulse. With it the same runs raise core_ok again 0.42, 0.84 and 0.34 us after the
+  second release at tt, slow and fast, and it stays up.
+- Tried first on copies of the extraction: a second detector replica on DET and a longer M6, so
+  that the start-up pull-down lets go sooner (DET falls on a net 120 nA into about 250 fF at tt,
+  which takes about 1 us). core_ok then stayed up in mode 2 at tt, but a plain wake at slow left
+  VF 1.41 mV low when the short opens (0.09 mV before), since the slow release is what damps the
+  core's approach to VBG. It was not kept.
 
 Benches and measurements
 ------------------------
