@@ -10,9 +10,8 @@ Tafra supply rejection at VBG, VF and VREF
 .option klu
 
 * SUPPLY WITH RIPPLE
-* The source drives the supply node itself: with a 1 ohm source resistance the operating point
-* failed on the extracted core at ss MOS with bcs passives, 1.14 V, -20 C.
-vsupply vdd 0 {vdd} ac 1
+vsupply supply 0 {vdd} ac 1
+rsupply supply vdd 1
 
 * CONTROLS
 vlow low 0 0
