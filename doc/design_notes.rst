@@ -359,11 +359,25 @@ script edits copies of the netlists in its own folder under build/, never the pr
   4.7 mV/V at tt and 6 mV/V at fast (1.05 mV from 1.14 to 1.32 V at fast). A higher threshold
   alone would cross the 1.14 V supply minimum at slow, so the fix needs a detector with less
   spread and better line regulation of VREF. Those figures are from the first cut.
-- The same 100 us ramp on the present design, now with the kicks running and every kick from
-  READY on judged against the settled period, has no valid result yet. The one run made passed a
-  relative library path to d_cosim, which then ran with no sequencer, and READY never rose at
-  tt or slow. The check now resolves its paths and fails when d_cosim cannot load, and the run
-  takes about 2 hours of CPU a corner.
+- The same 100 us ramp with the kicks running and every kick from READY on judged against the
+  settled period (``make record-ramp``, schematic core, states zeroed) ran on commit 78c15aa,
+  before the filter's discharge device, which is off with PD low. It took about 70 to 85
+  minutes of CPU a corner.
+
+  ======  ==========  =============  ===================  =============  ========================
+  Corner  READY (us)  VDD at READY   Error at READY (mV)  Worst (mV)     Result
+  ======  ==========  =============  ===================  =============  ========================
+  tt      95.63       1.148 V        0.357                0.472          pass
+  slow    100.78      1.140 V        0.118                0.118          pass
+  fast    87.03       1.149 V        no value             no value       fails: not settled
+  ======  ==========  =============  ===================  =============  ========================
+
+  At fast VREF had not settled 12 us after the ramp: its last five kicks spread by 7.2 uV
+  against the 5 uV test, and it still fell about 1.9 uV a kick in a straight line over the last
+  30 kicks. A straight line over 1.5 us points to a time constant far longer than the run's
+  tail, such as the filter's 3 Mohm and 5 pF (15 us), through which VF follows VBG once the short
+  is open; this was not checked. The VDD at READY at fast is computed from the ramp, since the
+  check printed no row. The tt figure is within 0.03 mV of the limit.
 - The supply-ramp case on the analog blocks alone is a CI row now (supply_ramp bench, 1 ms ramp,
   extracted core). core_ok rises at 1.103, 1.106 and 1.100 V at tt, slow and fast, VREF is then
   0.245, 0.248 and 0.202 mV from its final value (limit 0.3 mV), and core_ok never falls again.
