@@ -455,7 +455,10 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   50 deg, the lowest 58.2 deg. The loop bench at sf, 1.14 V, -20 C converged once it was given
   the same guess at the reference as the wake bench. The psrr bench's operating point still fails
   at ss MOS with bcs passives, 1.14 V, -20 C: an HBT's temperature limiting received NaN during
-  gmin stepping, and source stepping failed as well.
+  gmin stepping, and source stepping failed as well. Guesses at VA, VG, VR and NB as well did
+  not help. Driving the supply node from the ac source, without the bench's 1 ohm, converged
+  there (34.5 dB, and 32.55 dB at tt as before), but the run at all nine crossings then failed at
+  sf, 1.32 V, 85 C instead (commit f0f3235, reverted in 26982b8).
 - The line excursion misses 0.3 mV at ss, 1.14 V, 85 C (0.365 mV) and at sf, 1.32 V, 85 C
   (0.354 mV). VBG alone moves 0.22 and 0.20 mV there from 1.03 to 1.32 V, against 0.16 mV
   before the amplifier's tail was doubled for the wake (0.303 and 0.311 mV then). It stays
@@ -472,7 +475,8 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   gone with KLU. At ss MOS with bcs passives, -20 C, and at sf, 1.14 V, -20 C, its first time
   point failed on one npn13G2 of the extraction (timestep too small). A scratch copy of the kick
   deck with gmin stepping first and the guess of 0.6 V at the reference, as the loop, psrr, drift
-  and wake benches now have, gave 0.109 and 0.037 mV there. The kick bench itself was not changed,
-  because the last clean-clone run had already been made.
+  and wake benches now have, gave 0.109 and 0.037 mV there. The kick bench now has that change
+  (commit 4128a05): run at those two crossings it reads 0.109 and 0.037 mV, and at tt, slow and
+  fast 0.025, 0.078 and 0.017 mV as before.
 - The wake and startup benches were not run at the crossings on the final design.
 
