@@ -4,8 +4,8 @@ Tafra datasheet
 Tafra is a buffered 0.6 V bandgap reference for the 10-bit pipelined ADC of an SG13G2 receiver.
 It supplies VREF to the ADC's switched-capacitor stages, carries 100 pF of decoupling on the
 macro, and powers down between bursts. After power-down is released it raises READY within
-5 us, and from then on VREF stays within 0.5 mV of its kicked steady state. A PD pulse of
-100 ns during a wake still delays READY past 5 us (Limits of this cut).
+5 us, and from then on VREF stays within 0.5 mV of its kicked steady state, also after a PD
+pulse of 100 ns during a wake (recorded mode-change runs at tt and slow).
 
 The bandgap core (bgr) is drawn, and every figure of a bench that includes it comes from its
 extraction. The filter, buffer, decoupling and the wires between the blocks are still schematics
@@ -229,13 +229,15 @@ Limits of this cut
 - The wake bench takes about 20 minutes of CPU at one corner against a 3-minute target, and
   the clean-clone run took 35.6 minutes against a 30-minute aim.
 - At two crossed corners the line excursion misses its project bar of 0.3 mV (0.365 mV at ss,
-  1.14 V, 85 C and 0.354 mV at sf, 1.32 V, 85 C), and at one the psrr bench's operating point
-  does not converge. The kick bench gave a figure at seven crossings, and the wake and startup
-  benches were run at none. The design notes give the figures.
-- The untrimmed sigma of 1.09 % leaves less margin to 1.2 % than the 0.82 % of the previous
-  design. It was not analysed further.
-- PD pulsed high for 100 ns at 2 us into a wake delays READY to 5.63 us (tt) and 7.48 us
-  (slow) after the last release, over the 5 us limit (``make record-modes``; the cause is not
-  yet found). After a 1 us power-down READY comes in 4.08 and 4.13 us.
-- The 100 us supply ramp of the whole macro with the kicks running and the 40-seed runs at slow
-  and fast have no result on this design yet.
+  1.14 V, 85 C and 0.354 mV at sf, 1.32 V, 85 C). At ss MOS with bcs passives, 1.14 V, -20 C the
+  operating point of the psrr bench and of the wake bench's reference does not converge. The
+  design notes give the figures at every crossing.
+- The untrimmed sigma is 1.09 % at tt (CI row), 1.07 % at slow and 1.34 % at fast over 40 seeds
+  (``make record-mismatch-corners``): the specification's 1.2 % is missed at fast.
+- PD pulsed high for 100 ns at 2 us into a wake gives READY 4.08 us (tt) and 4.53 us (slow)
+  after the last release (``make record-modes``), since Cf is emptied in power-down. Before that
+  change it gave 5.63 and 7.48 us.
+- On a 100 us supply ramp of the whole macro with the kicks running (``make record-ramp``,
+  schematic core) READY rises and every kick from READY on holds within 0.5 mV at tt (0.472 mV)
+  and slow (0.118 mV). At fast VREF had not settled 12 us after the ramp, so that corner has no
+  figure.

@@ -384,28 +384,44 @@ script edits copies of the netlists in its own folder under build/, never the pr
   The first cut read 5.18 mV at tt, and a version of the detector fed straight from VBG passed at
   0.881 V at slow with VREF 77 mV off.
 
+Mismatch at slow and fast
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make record-mismatch-corners CORES=3``, extracted core, 40 seeds a corner. The start-up half
+ran on commit 78c15aa and the VREF half on the circuit of 9014bbe (the filter's discharge
+device, off in both benches, is the only difference).
+
+======  ==========================================  =====================================
+Corner  Start-up, 100 ns and 1 ms ramps (VBG)       VREF sigma over mean (limit 1.2 %)
+======  ==========================================  =====================================
+slow    80 of 80 start, 0.589 to 0.618 V            1.07 % (6.42 mV)
+fast    80 of 80 start, 0.582 to 0.617 V            1.34 % (8.00 mV), missed
+======  ==========================================  =====================================
+
+- VREF's spread misses the specification's 1.2 % at fast. VBG's own sigma is 7.21 mV there
+  against 5.81 mV at slow, so most of the growth is in the core. The CI row runs the 40 seeds at
+  tt only (1.09 %). It stays listed in signoff/pending; the fix needs larger matched devices in
+  the drawn core and was not attempted in this change.
+
 Mode changes
 ~~~~~~~~~~~~
 
-Design review L3, ``make record-modes`` on commit 51a6a44, which has the circuit and decks of
-c3d732e but for the drift bench (tools/records.toml, extracted core, tt and slow, run beside the
-clean-clone CI run at the lowest priority). READY is timed from
-the last PD release or supply recovery, and the hold error is judged from READY on against the
-wake bench's reference.
+Design review L3, ``make record-modes`` (tools/records.toml, extracted core, tt and slow), run on
+the circuit of commit 9014bbe, which empties Cf in power-down. READY is timed from the last PD
+release or supply recovery, and the hold error is judged from READY on against the wake bench's
+reference.
 
 =======================================  ================  ===============  =================
 Mode                                     READY (tt, slow)  Hold (tt, slow)  READY fell
 =======================================  ================  ===============  =================
-1: 1 us power-down after a settled run   4.08, 4.13 us     0.212, 0.292 mV  once, at PD
-2: PD high for 100 ns at 2 us into wake  5.63, 7.48 us     0.126, 0.079 mV  never (still low)
-3: supply dip to 1.0 V for 2 us          4.38, 5.28 us     0.120, 0.078 mV  once, in the dip
+1: 1 us power-down after a settled run   4.08, 4.13 us     0.189, 0.194 mV  once, at PD
+2: PD high for 100 ns at 2 us into wake  4.08, 4.53 us     0.271, 0.329 mV  never (still low)
+3: supply dip to 1.0 V for 2 us          4.38, 5.28 us     0.121, 0.078 mV  once, in the dip
 =======================================  ================  ===============  =================
 
-- Mode 2 misses the 5 us READY limit at both corners: after the second release READY comes
-  1.4 us (tt) and 3.3 us (slow) later than after a release from a long power-down. This was not
-  analysed in this change. A likely cause, not yet checked on the waveforms, is that core_ok
-  waits for VBG's start-up overshoot: the detector's rising trip is 1.83 times VBG, so while VBG
-  overshoots the trip sits above the supply. It stays open in signoff/pending.
+- Before the filter's discharge device (commit 51a6a44, same decks), mode 2 gave READY 5.63 and
+  7.48 us, over the 5 us limit, with holds of 0.126 and 0.079 mV; mode 1 gave 4.08 and 4.13 us
+  with 0.212 and 0.292 mV. The cause and fix are under Sequencer and top level.
 - Mode 3 recovers from the dip with READY 4.38 and 5.28 us after the supply returns. The
   specification times READY from a PD release only, so no limit applies; the slow figure is
   given here for the next review.

@@ -198,5 +198,7 @@ schematic in scratch copies. L1 to L3 come from a reading of the netlists, bench
      - No run woke the macro from a short power-down with VREF charged, with PD pulsed mid-wake,
        or after a supply dip while READY is high.
      - not shown
-     - None needed by reading.
+     - The recorded run found READY 5.63 and 7.48 us after a 100 ns PD pulse mid-wake: the
+       filter kept its charge, the restarted core overshot and the supply detector dropped
+       core_ok again. A thick-oxide NMOS now empties Cf in power-down (READY 4.08 and 4.53 us).
      - ``make record-modes`` at tt and slow, results in the design notes
