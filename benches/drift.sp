@@ -2,10 +2,11 @@ Tafra reference drift from -20 to 85 C at 1.2 V
 
 .include ../spice/tafra_analog.spice
 
-* Sparse stalls on the extracted core's temperature sweep, so KLU solves, with a shunt on every node.
-* The operating point at tt on the extracted core also needs gmin stepping first and a guess at
-* the reference.
-.option klu rshunt=1e12 noopiter
+* A shunt on every node, and on the extracted core gmin stepping first and a guess at the
+* reference. The default sparse solver: KLU, taken first because sparse stalled on an earlier
+* core's temperature sweep, failed the operating point at slow once the filter gained its
+* power-down discharge device, and sparse finishes at tt, slow and fast.
+.option rshunt=1e12 noopiter
 .nodeset v(vref)=0.6 v(xdut.vbg)=0.6 v(xdut.vf)=0.6
 
 * SUPPLY AND CONTROLS

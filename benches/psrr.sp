@@ -6,8 +6,8 @@ Tafra supply rejection at VBG, VF and VREF
 * extracted core at the cold crossings also gmin stepping first and a guess at the reference.
 .option rshunt=1e12 noopiter
 .nodeset v(vref)=0.6 v(xdut.vbg)=0.6 v(xdut.vf)=0.6
-* Sparse keeps a pivot order that stalls on the extracted core's HBT nodes, so KLU solves.
-.option klu
+* The default sparse solver: with KLU the operating point at slow failed once the filter gained
+* its power-down discharge device.
 
 * SUPPLY WITH RIPPLE
 vsupply supply 0 {vdd} ac 1
