@@ -494,5 +494,30 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   and wake benches now have, gave 0.109 and 0.037 mV there. The kick bench now has that change
   (commit 4128a05): run at those two crossings it reads 0.109 and 0.037 mV, and at tt, slow and
   fast 0.025, 0.078 and 0.017 mV as before.
-- The wake and startup benches were not run at the crossings on the final design.
+- The startup bench at the nine crossings (``signoff sim tools/crossings.toml startup``, commit
+  9014bbe's circuit, extracted core) starts on both ramps everywhere, with VBG from 0.596 to
+  0.604 V. The same run took the startup_mismatch row's 10 seeds a ramp at the five crossings
+  with ss or ff MOS; all 100 start, with VBG from 0.584 to 0.617 V.
+- The wake bench at the crossings (same command with wake, commit d33ae89, twice the time-out):
+
+  ========================  ===========  ===========  ================================
+  Crossing                  READY (us)   Hold (mV)    VF minus VBG at open, READY (mV)
+  ========================  ===========  ===========  ================================
+  ss, 1.14 V, 85 C, wcs     4.43         0.189        0.016, -0.119
+  ff, 1.14 V, 85 C, bcs     4.17         0.447        0.022, 0.062
+  ff, 1.32 V, -20 C, bcs    3.97         0.219        0.033, 0.039
+  ss, bcs, 1.14 V, -20 C    no value     no value     reference did not converge
+  ff, wcs, 1.32 V, 85 C     4.12         0.559 (miss) -0.172, 0.141
+  sf, 1.14 V, -20 C         4.13         0.249        0.080, 0.172
+  fs, 1.14 V, -20 C         4.13         0.073        0.108, -0.030
+  sf, 1.32 V, 85 C          no value     no value     reference did not converge
+  fs, 1.32 V, 85 C          see below    see below
+  ========================  ===========  ===========  ================================
+
+  The hold misses 0.5 mV at ff MOS with wcs passives, 1.32 V, 85 C. VF minus VBG swings from
+  -0.172 to 0.141 mV between the opening and READY there, so VBG itself is still settling when
+  the short opens; the wcs resistors lengthen the core's R3 times Cf. Opening later would need
+  more counts, and READY already comes at 4.43 us at ss, 1.14 V, 85 C and 4.53 us in mode 2 at
+  slow. No fix was tried. At two crossings the reference transient (tafra_analog from its
+  operating point) did not converge, as the psrr bench at the first of them.
 
