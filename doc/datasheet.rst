@@ -121,9 +121,9 @@ Characteristics
      - wake
    * - VREF error 40 ns after each kick from READY on
      - at most 0.5 mV
-     - 0.159 mV
-     - 0.036 mV
-     - 0.301 mV
+     - 0.153 mV
+     - 0.055 mV
+     - 0.341 mV
      - wake
    * - Active power, clock and kicks running
      - at most 1.0 mW at tt
@@ -139,9 +139,9 @@ Characteristics
      - pd
    * - Drift, box method, -20 to 85 C at 1.2 V
      - at most 60 ppm/C
-     - 7.1 ppm/C
+     - 7.3 ppm/C
      - 13.7 ppm/C
-     - 16.8 ppm/C
+     - 17.5 ppm/C
      - drift
    * - VBG drift of the core alone, -20 to 85 C at 1.2 V
      - at most 60 ppm/C
@@ -151,7 +151,7 @@ Characteristics
      - core_drift
    * - Untrimmed VREF sigma over mean, 40 fixed seeds
      - at most 1.2 %
-     - 1.09 %
+     - 1.19 %
      -
      -
      - mismatch
@@ -200,7 +200,7 @@ Characteristics
    * - VREF at core_ok on a 1 ms supply ramp, against its final value
      - project, at most 0.3 mV
      - 0.152 mV
-     - 0.171 mV
+     - 0.169 mV
      - 0.107 mV
      - supply_ramp
    * - Integrated VREF noise, 1 kHz to 20 MHz, estimated from .noise (stretch)
@@ -210,7 +210,7 @@ Characteristics
      - 121.7 uVrms
      - noise
 
-Every figure comes from the clean-clone run of ``.ci/run`` on commit c3d732e, with the drawn core
+Every figure comes from the clean-clone run of ``.ci/run`` on commit 59a4bf4, with the drawn core
 extracted. The isolated-kick residue, the loop gain, Rz times gm2 and the active power at fast
 are printed by the same benches in that run. The noise figure is an estimate from .noise,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -232,8 +232,9 @@ Limits of this cut
   1.14 V, 85 C and 0.354 mV at sf, 1.32 V, 85 C). At ss MOS with bcs passives, 1.14 V, -20 C the
   operating point of the psrr bench and of the wake bench's reference does not converge. The
   design notes give the figures at every crossing.
-- The untrimmed sigma is 1.09 % at tt (CI row), 1.07 % at slow and 1.34 % at fast over 40 seeds
-  (``make record-mismatch-corners``): the specification's 1.2 % is missed at fast.
+- The untrimmed sigma is 1.19 % at tt (CI row), 1.07 % at slow and 1.34 % at fast over 40 seeds
+  (``make record-mismatch-corners``): the specification's 1.2 % is missed at fast and met with
+  0.01 % to spare at tt. The tt figure was 1.09 % before the filter gained its discharge device.
 - PD pulsed high for 100 ns at 2 us into a wake gives READY 4.08 us (tt) and 4.53 us (slow)
   after the last release (``make record-modes``), since Cf is emptied in power-down. Before that
   change it gave 5.63 and 7.48 us.

@@ -312,6 +312,12 @@ Benches and measurements
 - Sparse keeps the pivot order of the first Newton matrix, which at 85 C and on the extracted
   core's HBT nodes gives a huge fill-in. Every bench but noise solves with KLU, since KLU breaks
   .noise.
+- With the filter's discharge device the psrr and drift benches lost their operating point at
+  slow (clean-clone run of .ci/run on 54a1b01: gmin stepping, source stepping and the transient
+  start all failed). Newton iteration first, or 100 gmin and source steps, did not help; the
+  default sparse solver converges at tt, slow and fast with the same figures as before (single
+  runs: 32.55, 31.97 and 32.99 dB; 7.26, 13.72 and 17.53 ppm/C). Those two benches now run
+  without KLU.
 
 Recorded runs
 -------------
@@ -402,6 +408,10 @@ fast    80 of 80 start, 0.582 to 0.617 V            1.34 % (8.00 mV), missed
   against 5.81 mV at slow, so most of the growth is in the core. The CI row runs the 40 seeds at
   tt only (1.09 %). It stays listed in signoff/pending; the fix needs larger matched devices in
   the drawn core and was not attempted in this change.
+- The CI row at tt read 1.19 % on commit 59a4bf4 against 1.09 % on c3d732e; the circuits differ
+  only by the filter's discharge device, whose leakage at tt is a few pA. A likely reason, not
+  checked, is that the added device changes which random draws each device takes, so the 40 seeds
+  are a different sample; a 40-sample sigma itself spreads by about 11 %.
 
 Mode changes
 ~~~~~~~~~~~~

@@ -43,42 +43,46 @@ schematics with estimated wire loads, and so are the wires between the blocks.
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` on commit c3d732e (`signoff run` on
+Figures are from the clean-clone run of `.ci/run` on commit 59a4bf4 (`signoff run` on
 signoff/bgr.toml and signoff/tafra.toml, empty HOME), with the drawn core extracted in every
 bench that includes it and the rest on the schematic with estimated wire loads. That run ended in
 SIGNOFF PASS for bgr and SIGNOFF OPEN for tafra: every binding row of the specification is met at
 tt, slow and fast by the benches that CI runs, and what fails is on the list of open items (the
-model, logic and flow rows, not built yet). Outside CI, the recorded mode-change run finds READY
-later than 5 us after a 100 ns PD pulse during a wake (below). Nothing is from the model.
+model, logic and flow rows, not built yet). Outside CI, the recorded runs miss the
+specification's 1.2 % VREF spread at fast (1.34 % over 40 seeds) and the 0.5 mV hold at one
+crossed corner (below). Nothing is from the model.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Kick settling, against the settled period | at most 0.5 mV | 0.025 | 0.078 | 0.017 | extracted core | kick |
 | Supply rejection, DC to 1 MHz | at least 26 dB | 32.6 | 32.0 | 33.0 | extracted core | psrr |
 | READY after PD release | at most 5 us | 4.18 | 4.23 | 4.07 | extracted core | wake |
-| VREF error from READY on | at most 0.5 mV | 0.159 | 0.036 | 0.301 | extracted core | wake |
+| VREF error from READY on | at most 0.5 mV | 0.153 | 0.055 | 0.341 | extracted core | wake |
 | Power-down current | at most 500 nA at fast | | | 254 | extracted core | pd |
-| Drift, -20 to 85 C at 1.2 V | at most 60 ppm/C | 7.1 | 13.7 | 16.8 | extracted core | drift |
+| Drift, -20 to 85 C at 1.2 V | at most 60 ppm/C | 7.3 | 13.7 | 17.5 | extracted core | drift |
 | Core drift, VBG, bgr alone | at most 60 ppm/C | 8.4 | 11.6 | 15.0 | extracted core | core_drift |
-| Untrimmed VREF sigma over mean, 40 seeds | at most 1.2 % | 1.09 % | | | extracted core | mismatch |
+| Untrimmed VREF sigma over mean, 40 seeds | at most 1.2 % | 1.19 % | | | extracted core | mismatch |
 | VBG after both ramps over 10 seeds (project) | 0.57 to 0.63 V | | 0.584 to 0.614 (slow and fast together) | | extracted core | startup |
 | Active power | at most 1.0 mW at tt | 0.808 | | | extracted core | wake |
-| Settled VREF, whole macro | 0.594 to 0.606 V at tt, 0.57 to 0.63 V | 0.6002 | 0.6024 | 0.5976 | extracted core | wake |
+| Settled VREF, whole macro | 0.594 to 0.606 V at tt, 0.57 to 0.63 V | 0.6002 | 0.6023 | 0.5976 | extracted core | wake |
 | Buffer phase margin, 70 / 100 / 130 pF | at least 50 deg | 61.7 / 65.6 / 66.3 | 60.1 / 65.2 / 66.9 | 62.8 / 65.4 / 65.1 | extracted core | loop |
 | Core phase margin | at least 45 deg | 61.2 | 57.1 | 64.8 | schematic | core_loop |
 | VBG 20 us after a 100 ns / 1 ms ramp | 0.57 to 0.63 V | 0.598 / 0.600 | 0.599 / 0.602 | 0.596 / 0.598 | extracted core | startup |
 | Integrated VREF noise (stretch, .noise estimate) | at most 100 uVrms | 105.0 | 93.2 | 121.7 | extracted core | noise |
 | Line excursion of VREF, 1.03 to 1.32 V (project) | at most 0.3 mV | 0.148 | 0.081 | 0.284 | extracted core | line |
 | Detector rising / falling trip (project) | at most 1.14 V / at least 1.03 V | 1.099 / 1.078 | 1.103 / 1.082 | 1.096 / 1.075 | extracted core | trip |
-| VREF at core_ok on a 1 ms ramp (project) | at most 0.3 mV | 0.152 | 0.171 | 0.107 | extracted core | supply_ramp |
+| VREF at core_ok on a 1 ms ramp (project) | at most 0.3 mV | 0.152 | 0.169 | 0.107 | extracted core | supply_ramp |
 | Model agreement, SNDR loss, logic bench, reset test, flow | | not built | | | | |
 
 The wake hold row, missed on the extracted core in the previous clean-clone run (0.567 and
 0.909 mV at tt and fast), is met now. The start-up overshoot left VBG settling when the filter
 short opened; the core amplifier's tail was doubled and the short now opens at count 64, with
-READY at count 72 (design notes, drawn core). The crossed corners, where the line excursion still
-misses 0.3 mV at two of them, and the mode-change runs, where a 100 ns PD pulse during a wake
-delays READY past 5 us, are in the design notes.
+READY at count 72 (design notes, drawn core). A 100 ns PD pulse during a wake delayed READY past
+5 us because the filter kept its charge; Cf is now emptied in power-down, and the recorded
+mode-change runs raise READY 4.08 to 4.53 us after a PD release at tt and slow. The crossed
+corners (the line excursion misses 0.3 mV at two of them and the wake hold 0.5 mV at ff MOS
+with wcs passives, 1.32 V, 85 C), the 100 us supply ramp (met at tt and slow, not settled at
+fast) and the mismatch runs at slow and fast are in the design notes.
 
 The planted faults are caught in the same run: the start-up gate (`tests/faults/startup_gate.patch`,
 in the schematic and the layout) fails the startup row, one Q2 emitter left open
@@ -106,8 +110,8 @@ packages of `requirements.txt`). `CORNER=slow make wake` runs another corner. `.
 `make test`.
 
 The wake bench takes about 20 minutes of CPU at one corner with the extracted core, against a
-target of 3 minutes. The clean-clone run of `.ci/run` on commit c3d732e, with an empty HOME, took
-2137 s (35.6 minutes) of wall time on 8 cores, over the 30-minute aim; six mode-change runs at
+target of 3 minutes. The clean-clone run of `.ci/run` on commit 59a4bf4, with an empty HOME, took
+1951 s (32.5 minutes) of wall time on 8 cores, over the 30-minute aim; two crossed-corner runs at
 the lowest priority shared the machine with it.
 
 ## Layout of the repository
