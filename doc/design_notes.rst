@@ -506,8 +506,8 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   fast 0.025, 0.078 and 0.017 mV as before.
 - The startup bench at the nine crossings (``signoff sim tools/crossings.toml startup``, commit
   9014bbe's circuit, extracted core) starts on both ramps everywhere, with VBG from 0.596 to
-  0.604 V. The same run took the startup_mismatch row's 10 seeds a ramp at the five crossings
-  with ss or ff MOS; all 100 start, with VBG from 0.584 to 0.617 V.
+  0.604 V. The same run took the startup_mismatch row's 10 seeds a ramp at every crossing; all
+  180 start, with VBG from 0.584 to 0.617 V.
 - The wake bench at the crossings (same command with wake, commit d33ae89, twice the time-out):
 
   ========================  ===========  ===========  ================================
@@ -521,7 +521,7 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   sf, 1.14 V, -20 C         4.13         0.249        0.080, 0.172
   fs, 1.14 V, -20 C         4.13         0.073        0.108, -0.030
   sf, 1.32 V, 85 C          no value     no value     reference did not converge
-  fs, 1.32 V, 85 C          see below    see below
+  fs, 1.32 V, 85 C          4.17         0.188        0.063, -0.015
   ========================  ===========  ===========  ================================
 
   The hold misses 0.5 mV at ff MOS with wcs passives, 1.32 V, 85 C. VF minus VBG swings from
