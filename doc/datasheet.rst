@@ -227,11 +227,12 @@ Limits of this cut
 - The integrated noise misses the stretch figure of 100 uVrms at tt and fast. The folded
   buffer's top mirror added about 15 uVrms to the core's noise through the filter.
 - The wake bench takes about 20 minutes of CPU at one corner against a 3-minute target, and
-  the clean-clone run took 35.6 minutes against a 30-minute aim.
+  the clean-clone run took 32.5 minutes against a 30-minute aim.
 - At two crossed corners the line excursion misses its project bar of 0.3 mV (0.365 mV at ss,
   1.14 V, 85 C and 0.354 mV at sf, 1.32 V, 85 C). At ss MOS with bcs passives, 1.14 V, -20 C the
   operating point of the psrr bench and of the wake bench's reference does not converge. The
-  design notes give the figures at every crossing.
+  wake hold misses 0.5 mV at ff MOS with wcs passives, 1.32 V, 85 C (0.559 mV). The design notes
+  give the figures at every crossing.
 - The untrimmed sigma is 1.19 % at tt (CI row), 1.07 % at slow and 1.34 % at fast over 40 seeds
   (``make record-mismatch-corners``): the specification's 1.2 % is missed at fast and met with
   0.01 % to spare at tt. The tt figure was 1.09 % before the filter gained its discharge device.
