@@ -406,7 +406,7 @@ fast    80 of 80 start, 0.582 to 0.617 V            1.34 % (8.00 mV), missed
 
 - VREF's spread misses the specification's 1.2 % at fast. VBG's own sigma is 7.21 mV there
   against 5.81 mV at slow, so most of the growth is in the core. The CI row runs the 40 seeds at
-  tt only (1.09 %). It stays listed in signoff/pending; the fix needs larger matched devices in
+  tt only (1.09 % on c3d732e, 1.19 % on 59a4bf4). It stays listed in signoff/pending; the fix needs larger matched devices in
   the drawn core and was not attempted in this change.
 - The CI row at tt read 1.19 % on commit 59a4bf4 against 1.09 % on c3d732e; the circuits differ
   only by the filter's discharge device, whose leakage at tt is a few pA. A likely reason, not
@@ -526,7 +526,8 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
 
   The hold misses 0.5 mV at ff MOS with wcs passives, 1.32 V, 85 C. VF minus VBG swings from
   -0.172 to 0.141 mV between the opening and READY there, so VBG itself is still settling when
-  the short opens; the wcs resistors lengthen the core's R3 times Cf. Opening later would need
+  the short opens; a likely reason, not checked, is that the wcs resistors lengthen the core's
+  R3 times Cf. Opening later would need
   more counts, and READY already comes at 4.43 us at ss, 1.14 V, 85 C and 4.53 us in mode 2 at
   slow. No fix was tried. At two crossings the reference transient (tafra_analog from its
   operating point) did not converge, as the psrr bench at the first of them.
