@@ -117,26 +117,35 @@ record-modes: all
 # The whole macro on a supply ramp with PD low, the clock and the kicks running, one corner a job.
 RAMP ?= 1e-4
 RAMP_STATES ?= zero
+RAMP_SETTLE ?= 12e-6
+RAMP_CORNERS ?= tt slow fast
 
 record-ramp: all
 	mkdir -p $(BUILD)/records
 	status=0; \
-	for corner in tt slow fast; do \
-	  $(PYTHON) tools/ramp_check.py --corner $$corner --ramp $(RAMP) --states $(RAMP_STATES) --seeds 1 \
+	for corner in $(RAMP_CORNERS); do \
+	  $(PYTHON) tools/ramp_check.py --corner $$corner --ramp $(RAMP) --settle $(RAMP_SETTLE) --states $(RAMP_STATES) --seeds 1 \
 	    --work $(abspath $(BUILD))/ramp/$$corner >$(BUILD)/records/ramp_$$corner.txt 2>&1 & \
 	done; \
 	for job in $$(jobs -p); do wait $$job || status=1; done; \
-	cat $(BUILD)/records/ramp_tt.txt $(BUILD)/records/ramp_slow.txt $(BUILD)/records/ramp_fast.txt; \
+	for corner in $(RAMP_CORNERS); do cat $(BUILD)/records/ramp_$$corner.txt; done; \
 	exit $$status
 
 # SIGN-OFF AND TESTS
 pytest: setup all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the macro's wake runs leave most cores idle near the end.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: setup all
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
-	done
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config >$(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 test: setup all
 	$(MAKE) --no-print-directory signoff

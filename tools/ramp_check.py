@@ -18,7 +18,6 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 LEAVES = ["bgr_core", "bgr_amp", "bgr_startup", "vref_filter", "vref_buf", "vref_decap"]
 STATE_BITS = 11  # sync, count, released, settled
 HOLD_MV = 0.5
-SETTLE_TIME = 12e-6  # simulated after the ramp
 
 CORNERS = {
     "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "vdd": 1.2, "temp": 27},
@@ -97,7 +96,7 @@ def build_library(folder, state):
 
 # DECK
 
-def write_deck(folder, corner, library, ramp):
+def write_deck(folder, corner, library, ramp, settle):
     settings = CORNERS[corner]
     models = KIT / "libs.tech/ngspice/models"
     cosim = (ROOT / "spice/tafra_seq_cosim.spice").read_text()
@@ -122,7 +121,7 @@ def write_deck(folder, corner, library, ramp):
             raise CheckError(f"{netlist} is missing: run make netlist")
         lines.append(f".include {netlist}")
     lines += [".include tafra_seq_cosim.spice", f".include {ROOT / 'spice/tafra.spice'}", kick_load_cell(), ""]
-    deck = "\n".join(lines) + BENCH.format(ramp=ramp, vdd=settings["vdd"], stop=ramp + SETTLE_TIME)
+    deck = "\n".join(lines) + BENCH.format(ramp=ramp, vdd=settings["vdd"], stop=ramp + settle)
     (folder / "run.sp").write_text(deck)
 
     init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
@@ -185,12 +184,12 @@ def read_table(path):
         raise CheckError(str(error)) from None
 
 
-def run_case(work, corner, name, state, ramp):
+def run_case(work, corner, name, state, ramp, settle):
     folder = work / name
     library = build_library(folder, state)
     run_folder = folder / corner
     run_folder.mkdir(exist_ok=True)
-    write_deck(run_folder, corner, library, ramp)
+    write_deck(run_folder, corner, library, ramp, settle)
     simulate(run_folder)
     return judge(read_table(run_folder / "ramp.txt"))
 
@@ -203,6 +202,7 @@ def main(argv=None):
     parser.add_argument("--states", choices=["all", "zero"], default="all",
                         help="zero runs only the sequencer's Verilator default state")
     parser.add_argument("--ramp", type=float, default=1e-3, help="supply ramp time in seconds")
+    parser.add_argument("--settle", type=float, default=12e-6, help="time simulated after the ramp in seconds")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--work", type=Path, default=ROOT / "build/ramp")
     arguments = parser.parse_args(argv)
@@ -212,7 +212,8 @@ def main(argv=None):
     if arguments.states == "zero":
         states = states[:1]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {name: pool.submit(run_case, arguments.work, arguments.corner, name, state, arguments.ramp)
+        futures = {name: pool.submit(run_case, arguments.work, arguments.corner, name, state, arguments.ramp,
+                               arguments.settle)
                    for name, state in states}
 
     failures = 0
