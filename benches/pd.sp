@@ -3,8 +3,8 @@ Tafra power-down current with the sequencer as kit gates
 .include ../build/gates/tafra_seq_gates.spice
 .include ../spice/tafra.spice
 
-* Sparse keeps a pivot order that stalls the hot corners on the HBT self-heating nodes, so KLU solves.
-.option klu
+* The default sparse solver: with KLU the second operating point failed once the filter's
+* discharge device pulled VBG to 0 V in power-down.
 
 * The operating point in power-down converges at the fast corner with the extracted core only
 * with a shunt on every node and gmin stepping first.

@@ -106,7 +106,6 @@ def write_deck(folder, corner, library, ramp, settle):
     lines = [
         f"Tafra supply ramp with PD low, {corner} corner",
         f".lib {models}/cornerMOSlv.lib {settings['mos']}",
-        f".lib {models}/cornerMOShv.lib {settings['mos']}",
         f".lib {models}/cornerRES.lib {settings['res']}",
         f".lib {models}/cornerCAP.lib {settings['cap']}",
         f".lib {models}/cornerHBT.lib {settings['hbt']}",

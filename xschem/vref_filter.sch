@@ -31,10 +31,10 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=SHB}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l11 lab=VF}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l12 lab=VDD}
 T {wider to balance injected charge} 840 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VBG}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PD}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {empties Cf in power-down; thick oxide} 1140 60 0 0 0.2 0.2 {}
-T {leaks 17 pA at ff, 85 C against 9 nA thin} 1140 80 0 0 0.2 0.2 {}
+T {empties Cf through the closed short in power-down} 1140 60 0 0 0.2 0.2 {}
+T {on VBG its 1 nA leak at ff, 85 C meets R3, not Rf} 1140 80 0 0 0.2 0.2 {}
