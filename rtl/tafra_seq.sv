@@ -8,8 +8,8 @@ module tafra_seq (
   output logic ready
 );
 
-  localparam int unsigned OpenCount  = 64;
-  localparam int unsigned ReadyCount = 72;
+  localparam int unsigned OpenCount  = 68;
+  localparam int unsigned ReadyCount = 76;
 
   logic       clear;
   logic [1:0] sync;
