@@ -194,6 +194,8 @@ Drawn core
   release, within the 5 us limit. In the clean-clone run of c3d732e READY rises 4.18, 4.23 and
   4.07 us after the release at tt, slow and fast, the hold error is 0.159, 0.036 and 0.301 mV, and
   VF - VBG is 0.098, 0.103 and -0.097 mV when the short opens.
+  The counts moved again to 68 and 76 for the wake hold at ff MOS with wcs passives, 1.32 V and
+  85 C (under Crossed corners).
 - In the same run the wake bench's reference (tafra_analog from its operating point) did not
   converge at slow, nor did the power-down bench at fast, on floating nodes of the extraction.
   An operating-point guess of 0.6 V on VREF, VBG and VF lets the reference converge at slow.
@@ -292,6 +294,15 @@ Sequencer and top level
   which takes about 1 us). core_ok then stayed up in mode 2 at tt, but a plain wake at slow left
   VF 1.41 mV low when the short opens (0.09 mV before), since the slow release is what damps the
   core's approach to VBG. It was not kept.
+- The thick-oxide discharge device broke the specification's rule that every MOS device is
+  sg13_lv. A thin-oxide NMOS cannot sit on VF: the smallest off-leakage found at ff and 85 C with
+  0.6 V across it was 0.52 nA (0.5 by 0.13 um), 1.6 mV over Rf, and longer or stacked devices
+  leaked more. The device (sg13_lv_nmos, 1 by 0.13 um) now sits on VBG and empties Cf through the
+  short, which is closed in power-down. Its leakage of about 1 nA at ff and 85 C meets only the
+  core's output resistance. A scratch run at ss and -20 C empties 5 pF from 0.85 V to 0.5 mV in
+  100 ns. With VBG at 0 V in power-down the pd bench's second operating point failed with KLU,
+  so that bench now runs the default sparse solver (254 nA at fast, as before). The wake bench at
+  slow reads READY 4.23 us and a hold of 0.055 mV, as before.
 
 Benches and measurements
 ------------------------
@@ -524,11 +535,27 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   fs, 1.32 V, 85 C          4.17         0.188        0.063, -0.015
   ========================  ===========  ===========  ================================
 
-  The hold misses 0.5 mV at ff MOS with wcs passives, 1.32 V, 85 C. VF minus VBG swings from
-  -0.172 to 0.141 mV between the opening and READY there, so VBG itself is still settling when
-  the short opens; a likely reason, not checked, is that the wcs resistors lengthen the core's
-  R3 times Cf. Opening later would need
-  more counts, and READY already comes at 4.43 us at ss, 1.14 V, 85 C and 4.53 us in mode 2 at
-  slow. No fix was tried. At two crossings the reference transient (tafra_analog from its
-  operating point) did not converge, as the psrr bench at the first of them.
+  The hold missed 0.5 mV at ff MOS with wcs passives, 1.32 V, 85 C. A copy of that run with VBG
+  and VF saved showed two terms. VBG was still falling on a tail of about 0.6 us (R3 times Cf
+  while the short is closed) and stood 0.14 mV above its final value when the short opened. The
+  larger term is the buffer's input pair. Its gate current of about 110 pA at ff and 85 C flows
+  through Rf, so in the reference run VF sits 0.36 mV below VBG. Operating points of the
+  reference with one device removed at a time gave 0.33 mV for the pair, 0.05 mV for the
+  discharge device, then on VF, and -0.03 mV for the short's junctions. The short sets VF to
+  VBG, and VF then relaxes by that drop with the 15 us Rf Cf time constant, long after READY.
+  Three attempts were run at that crossing (wake bench, extracted core):
+
+  ==  ========================================================  ===========  ==========
+  #   Change                                                    Hold (mV)    READY (us)
+  ==  ========================================================  ===========  ==========
+  1   discharge device moved from VF to VBG (commit 5eaf853)    0.507        4.12
+  2   1 and the short opened at count 68, READY at 76            0.443        4.32
+  3   1 and Rf halved to 1.5 Mohm                               0.267        4.12
+  ==  ========================================================  ===========  ==========
+
+  The second is kept. The third meets the hold with more margin, but the noise estimate rose to
+  123.9, 110.5 and 143.0 uVrms at tt, slow and fast (noise bench, extracted core), from 105.0,
+  93.2 and 121.7, since the filter's corner doubles. At two crossings the reference transient
+  (tafra_analog from its operating point) did not converge, as the psrr bench at the first of
+  them.
 
