@@ -18,7 +18,7 @@ xpdi pdi pdb vdd 0 sg13g2_inv_2
 * CORE WITH THE LOOP BROKEN
 * The three leaves are wired as in bgr, except that the amplifier output (out) reaches the gate line (vg) only through the probe.
 xcore vdd 0 pdi pdb vr vg va ta tb vbg ibuf bgr_core
-xamp vdd vr 0 pdi vg ta tb out nb va bgr_amp
+xamp vdd vr 0 pdi vg ta tb out nb bgr_amp
 xstart vdd 0 pdi pdb vr vg va vbg nb ok bgr_startup
 vprobe out vg dc 0 ac {vac}
 iprobe 0 vg dc 0 ac {iac}

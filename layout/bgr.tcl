@@ -41,12 +41,12 @@ proc terminal {net channel x y} {
 }
 
 # MOS ROWS
-# name, finger width, length, fingers, drain, gate, source, and a body where it is not the row's.
-# Dummies tie all three to the body. The cascode row sits above the mirror row, and the NMOS row below it.
+# name, finger width, length, fingers, drain, gate, source. Dummies tie all three to the body.
+# The cascode row sits above the mirror row, and the NMOS row below it.
 set cascode_row {
-    {MC1 10 1 45 VA VG P1 P1}
-    {MC2 10 1 45 VB VG P2 P2}
-    {MC3 10 1 45 VM3 VG P3 P3}
+    {MC1 10 1 45 VA VG P1}
+    {MC2 10 1 45 VB VG P2}
+    {MC3 10 1 45 VM3 VG P3}
     {MLAC 10 1 14 VG ND LA}
     {MLBC 10 1 14 ND ND LB}
 }
@@ -101,17 +101,15 @@ set nmos_row {
     {MNBPD 0.5 0.3 1 NB PD VSS}
     {MT 5 4 4 NT NB VSS}
     {DUM 10 10 1 VSS VSS VSS}
-    {MIA 10 10 1 DA TA NT}
-    {MIB 10 10 1 DB TB NT}
-    {MIB 10 10 1 DB TB NT}
-    {MIA 10 10 1 DA TA NT}
-    {MIA 10 10 1 DA TA NT}
-    {MIB 10 10 1 DB TB NT}
-    {MIB 10 10 1 DB TB NT}
-    {MIA 10 10 1 DA TA NT}
+    {MIA 10 10 1 VG TA NT}
+    {MIB 10 10 1 ND TB NT}
+    {MIB 10 10 1 ND TB NT}
+    {MIA 10 10 1 VG TA NT}
+    {MIA 10 10 1 VG TA NT}
+    {MIB 10 10 1 ND TB NT}
+    {MIB 10 10 1 ND TB NT}
+    {MIA 10 10 1 VG TA NT}
     {DUM 10 10 1 VSS VSS VSS}
-    {MKA 10 1 4 VG VA DA}
-    {MKB 10 1 4 ND VA DB}
     {MST1 0.5 2 1 VG DET NTS}
     {MST2 0.5 2 1 NTS DET NS}
     {MSW 0.5 0.13 1 NS PDB VSS}
@@ -137,18 +135,8 @@ proc mos_row {devices kind body sd_channel gate_channel direction} {
     set cells {}
     set x 0
     set reach 0
-    set previous $body
     foreach device $devices {
-        lassign $device name width length fingers drain gate source well
-        if {$well eq ""} {
-            set well $body
-        }
-
-        # Wells on different nets need 1.8 um of p-well between them.
-        if {$well ne $previous} {
-            set x [expr {$x + 2.0}]
-        }
-        set previous $well
+        lassign $device name width length fingers drain gate source
         set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind w $width l $length nf $fingers m 1 \
             guard 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
         set suffix [expr {$fingers > 1 ? "0" : ""}]
@@ -160,7 +148,7 @@ proc mos_row {devices kind body sd_channel gate_channel direction} {
         set pitch [expr {[lindex $second 0] - $x0}]
         set half [expr {-$x0 + 0.51}]
         set centre [expr {$x + $half + 0.5}]
-        lappend cells [list $cell $centre $x0 $pitch $pad $ring $fingers $drain $gate $source $well]
+        lappend cells [list $cell $centre $x0 $pitch $pad $ring $fingers $drain $gate $source]
         set x [expr {$centre + $half + 1.5}]
         set reach [expr {max($reach, $ring + 0.75)}]
     }
@@ -170,7 +158,7 @@ proc mos_row {devices kind body sd_channel gate_channel direction} {
 proc draw_mos_row {row y} {
     lassign $row cells reach width body sd_channel gate_channel direction
     foreach entry $cells {
-        lassign $entry cell centre x0 pitch pad ring fingers drain gate source well
+        lassign $entry cell centre x0 pitch pad ring fingers drain gate source
         place $cell $centre $y
         set out [expr {$ring + 0.6}]
         for {set k 0} {$k <= $fingers} {incr k} {
@@ -194,7 +182,7 @@ proc draw_mos_row {row y} {
         set corner_x [expr {$centre + $x0 - 0.51}]
         set corner_y [expr {$y + $direction * $ring}]
         via {v1 v2} $corner_x $corner_y
-        terminal $well $sd_channel $corner_x $corner_y
+        terminal $body $sd_channel $corner_x $corner_y
     }
 }
 
@@ -487,7 +475,7 @@ set count [run_nets $core_runs $r4_runs]
 add_channel rtop $count below
 set y [expr {$y - 9.5}]
 set right [draw_resistors 2.0 7.985 $core_runs 2 0 $y rtop rbottom]
-draw_resistors 2.0 7.5 $r4_runs 1 [expr {$right + 2.0}] $y rtop rbottom
+draw_resistors 2.0 15 $r4_runs 1 [expr {$right + 2.0}] $y rtop rbottom
 set y [expr {$y - 9.5}]
 add_channel rbottom $count above
 add_channel arr 12 below

@@ -13,7 +13,6 @@ C {devices/ipin.sym} -600 -400 0 0 {name=p6 lab=TA}
 C {devices/ipin.sym} -600 -360 0 0 {name=p7 lab=TB}
 C {devices/opin.sym} -600 -320 0 0 {name=p8 lab=OUT}
 C {devices/opin.sym} -600 -280 0 0 {name=p9 lab=NB}
-C {devices/ipin.sym} -600 -240 0 0 {name=p10 lab=VA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M5 l=2u w=17u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VR}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
@@ -38,13 +37,13 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=NB}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MIA l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l17 lab=DA}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l17 lab=OUT}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=TA}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l19 lab=NT}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
 T {400 um2, L 10u for offset and gain} 1070 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MIB l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l21 lab=DB}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l21 lab=ND}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=TB}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l23 lab=NT}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l24 lab=VSS}
@@ -74,14 +73,3 @@ C {devices/lab_pin.sym} 540 190 0 0 {name=l39 lab=LB}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l40 lab=ND}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l41 lab=ND}
 C {devices/lab_pin.sym} 540 220 0 0 {name=l42 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MKA l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 190 0 0 {name=l43 lab=OUT}
-C {devices/lab_pin.sym} 760 220 0 0 {name=l44 lab=VA}
-C {devices/lab_pin.sym} 800 250 0 0 {name=l45 lab=DA}
-C {devices/lab_pin.sym} 800 220 0 0 {name=l46 lab=VSS}
-T {gate on VA holds both pair drains at one level whatever the supply} 810 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 220 0 0 {name=MKB l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 190 0 0 {name=l47 lab=ND}
-C {devices/lab_pin.sym} 1020 220 0 0 {name=l48 lab=VA}
-C {devices/lab_pin.sym} 1060 250 0 0 {name=l49 lab=DB}
-C {devices/lab_pin.sym} 1060 220 0 0 {name=l50 lab=VSS}
