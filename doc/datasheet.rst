@@ -38,7 +38,8 @@ scratch runs made while designing, on the schematic, not from the sign-off run.
   of unit rppd segments for R1 to R3, and the mirror and input pair in common-centroid order with
   dummies. It measures about 501 by 283 um.
 - **Filter.** Rf of about 3 Mohm (rppd) and Cf of 5 pF (cap_cmim), with a transmission gate of
-  0.5 um devices across Rf.
+  0.5 um devices across Rf. The gate is closed in power-down, and an NMOS on VBG then empties Cf
+  through it.
 - **Buffer.** A unity-gain two-stage Miller amplifier. The NMOS input pair (24 um by 2 um,
   105 uA tail) feeds a folded cascode whose PMOS mirror sits at the top, so both cascoded sinks
   follow VDD and the DC loop gain is 67 to 72 dB. The output stage is a PMOS common source

@@ -496,11 +496,42 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   not help. Driving the supply node from the ac source, without the bench's 1 ohm, converged
   there (34.5 dB, and 32.55 dB at tt as before), but the run at all nine crossings then failed at
   sf, 1.32 V, 85 C instead (commit f0f3235, reverted in 26982b8).
-- The line excursion misses 0.3 mV at ss, 1.14 V, 85 C (0.365 mV) and at sf, 1.32 V, 85 C
-  (0.354 mV). VBG alone moves 0.22 and 0.20 mV there from 1.03 to 1.32 V, against 0.16 mV
-  before the amplifier's tail was doubled for the wake (0.303 and 0.311 mV then). It stays
-  listed in signoff/pending. The ramp hold, which missed at ff, 1.32 V, -20 C before
-  (0.337 mV), is met at every crossing now.
+- The line excursion missed 0.3 mV at ss, 1.14 V, 85 C (0.365 mV) and at sf, 1.32 V, 85 C
+  (0.354 mV). VBG alone moved 0.22 and 0.20 mV there, against 0.16 mV before the amplifier's
+  tail was doubled for the wake. At ss, 1.14 V, 85 C VF - VBG was flat, VREF - VF a straight
+  0.45 mV/V, and VBG bent at the low end (1.2 mV/V below 1.13 V). The core amplifier's DC gain
+  was only about 47, and its pair's drains followed the supply (VG sits about 0.52 V below VR),
+  so the offset, roughly gds/gm times VG - ND, grew as the pair lost Vds. Three attempts, each on
+  copies with the drawn core redrawn and extracted:
+
+  ==  ===========================================================  ================================
+  #   Change                                                       Line (extracted core)
+  ==  ===========================================================  ================================
+  1   tail reference M5 from 17/2 um to 34/4 um                    0.261 and 0.258 mV at the two
+                                                                   crossings, but the line bench
+                                                                   lost its operating point at sf,
+                                                                   both supplies, and psrr at slow
+  2   NMOS cascodes on the pair's drains (40/1 um), gates on VA    0.239 and 0.263 mV, but 0.316 mV
+                                                                   at fast and 0.301 mV at ff, wcs,
+                                                                   1.32 V, 85 C
+  3   2, the mirror cascodes MC1 to MC3 each in a well on its own  0.205 and 0.232 mV, 0.286 mV at
+      source, and R4 halved to 7.5 um                              fast, every crossing met
+  ==  ===========================================================  ================================
+
+  The third met the line bench at every corner and crossing on its own copy. The cascodes hold
+  both pair drains at VA less a VGS, so the core loop's DC gain rose from about 33 dB to 51 to
+  58 dB. What was left at the hot corners came from the mirror cascodes. Their gate current into
+  VG falls from 0.25 nA each to 0 over the sweep, and M3's current fell 3.27 nA against 1.17 nA
+  for M1 and M2, since MC3's drain sits 75 mV above VA. With each cascode's body on its source,
+  M1 to M3 gain Vsd, and the shorter R4 re-centres M3's drain. Committed as f4560b1, it gave
+  0.031 to 0.286 mV at the nine crossings, but the clean-clone run of .ci/run on it lost the
+  operating point of the kick bench at slow, of the wake bench's reference at fast and of the pd
+  bench at fast (an HBT's temperature limiting received NaN in gmin stepping, and the cascodes'
+  source nodes were left singular), so it was reverted (bbc6fdd). The core loop's phase margin
+  with it was 55.2, 51.0 and 59.1 deg at tt, slow and fast. The line row at the two hot
+  crossings stays listed.
+- The ramp hold, which missed at ff, 1.32 V, -20 C on the first cut (0.337 mV), is met at every
+  crossing.
 - The core loop's phase margin fell from 71 to 77 deg to 56 to 66 deg with the doubled tail,
   the lowest at ff, 1.32 V, -20 C, against the 45 deg bar.
 - The kick bench (``signoff sim tools/crossings.toml kick``) gives 0.161, 0.018, 0.020, 0.050,
