@@ -50,7 +50,7 @@ scratch runs made while designing, on the schematic, not from the sign-off run.
 - **Decoupling.** Twelve cap_cmim units of 74.48 um square, 100 pF in 66,600 um2.
 - **Sequencer.** tafra_seq, in SystemVerilog. PD or a low core_ok resets it asynchronously. A
   two-flop synchroniser releases a 7-bit counter on the gated 20 MHz clock. The short opens at
-  count 64 and READY rises at count 72. READY also stops the clock at the macro's NAND gate. The
+  count 68 and READY rises at count 76. READY also stops the clock at the macro's NAND gate. The
   sequencer sits behind its own power switch, and its outputs are held by PD or a low core_ok.
 
 Pins
@@ -74,8 +74,8 @@ Wake-up
 Event                         Time after PD falls (tt)       Note
 ============================  =============================  ===========================
 core_ok rises                 not measured in this run       counting starts two clocks later
-short opens                   3.78 us                        count 64
-READY rises                   4.18 us                        count 72, limit 5 us
+short opens                   3.98 us                        count 68
+READY rises                   4.38 us                        count 76, limit 5 us
 ============================  =============================  ===========================
 
 Characteristics
@@ -116,15 +116,15 @@ Characteristics
      - psrr
    * - READY after PD release
      - at most 5 us
-     - 4.18 us
-     - 4.23 us
-     - 4.07 us
+     - 4.38 us
+     - 4.43 us
+     - 4.27 us
      - wake
    * - VREF error 40 ns after each kick from READY on
      - at most 0.5 mV
-     - 0.153 mV
-     - 0.055 mV
-     - 0.341 mV
+     - 0.140 mV
+     - 0.025 mV
+     - 0.286 mV
      - wake
    * - Active power, clock and kicks running
      - at most 1.0 mW at tt
@@ -152,7 +152,7 @@ Characteristics
      - core_drift
    * - Untrimmed VREF sigma over mean, 40 fixed seeds
      - at most 1.2 %
-     - 1.19 %
+     - 1.193 %
      -
      -
      - mismatch
@@ -211,7 +211,7 @@ Characteristics
      - 121.7 uVrms
      - noise
 
-Every figure comes from the clean-clone run of ``.ci/run`` on commit 59a4bf4, with the drawn core
+Every figure comes from the clean-clone run of ``.ci/run`` on commit 2bdd92a, with the drawn core
 extracted. The isolated-kick residue, the loop gain, Rz times gm2 and the active power at fast
 are printed by the same benches in that run. The noise figure is an estimate from .noise,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -227,16 +227,15 @@ Limits of this cut
 - The Python model, the logic bench, the reset test and the sequencer's flow are not built.
 - The integrated noise misses the stretch figure of 100 uVrms at tt and fast. The folded
   buffer's top mirror added about 15 uVrms to the core's noise through the filter.
-- The wake bench takes about 20 minutes of CPU at one corner against a 3-minute target, and
-  the clean-clone run took 32.5 minutes against a 30-minute aim.
+- The wake bench takes about 20 minutes of CPU at one corner against a 3-minute target.
 - At two crossed corners the line excursion misses its project bar of 0.3 mV (0.365 mV at ss,
   1.14 V, 85 C and 0.354 mV at sf, 1.32 V, 85 C). At ss MOS with bcs passives, 1.14 V, -20 C the
   operating point of the psrr bench and of the wake bench's reference does not converge. The
   wake hold misses 0.5 mV at ff MOS with wcs passives, 1.32 V, 85 C (0.559 mV). The design notes
   give the figures at every crossing.
-- The untrimmed sigma is 1.19 % at tt (CI row), 1.07 % at slow and 1.34 % at fast over 40 seeds
+- The untrimmed sigma is 1.193 % at tt (CI row), 1.07 % at slow and 1.34 % at fast over 40 seeds
   (``make record-mismatch-corners``): the specification's 1.2 % is missed at fast and met with
-  0.01 % to spare at tt. The tt figure was 1.09 % before the filter gained its discharge device.
+  almost no margin at tt. The HBT term through Q1's 16 units sets most of it.
 - PD pulsed high for 100 ns at 2 us into a wake gives READY 4.08 us (tt) and 4.53 us (slow)
   after the last release (``make record-modes``), since Cf is emptied in power-down. Before that
   change it gave 5.63 and 7.48 us.

@@ -216,6 +216,10 @@ Drawn core
   40 start-up runs of the mismatch row set most of it. The clean-clone run of c3d732e, with the
   wake bench's trtol kept at 7 and six mode-change runs at the lowest priority beside it, took
   2137 s (35.6 minutes) in all, 1657 s of it in the tafra benches; it is still over the aim.
+  The two sign-off configurations ran one after the other, and bgr's (about 6 minutes) added to
+  the total while the last wake runs of tafra left most cores idle. They now run side by side.
+  The clean-clone run of 2bdd92a took 1460 s (24.3 minutes), with three recorded runs at the
+  lowest priority beside it.
 - The clean-clone run of 505ca5f failed on the drift bench at tt: its operating point on the
   extracted core with the doubled amplifier tail failed gmin and source stepping, with an HBT's
   temperature limiting receiving NaN. The drift bench now steps gmin first and guesses the
@@ -415,14 +419,29 @@ slow    80 of 80 start, 0.589 to 0.618 V            1.07 % (6.42 mV)
 fast    80 of 80 start, 0.582 to 0.617 V            1.34 % (8.00 mV), missed
 ======  ==========================================  =====================================
 
-- VREF's spread misses the specification's 1.2 % at fast. VBG's own sigma is 7.21 mV there
-  against 5.81 mV at slow, so most of the growth is in the core. The CI row runs the 40 seeds at
-  tt only (1.09 % on c3d732e, 1.19 % on 59a4bf4). It stays listed in signoff/pending; the fix needs larger matched devices in
-  the drawn core and was not attempted in this change.
-- The CI row at tt read 1.19 % on commit 59a4bf4 against 1.09 % on c3d732e; the circuits differ
-  only by the filter's discharge device, whose leakage at tt is a few pA. A likely reason, not
-  checked, is that the added device changes which random draws each device takes, so the 40 seeds
-  are a different sample; a 40-sample sigma itself spreads by about 11 %.
+- VREF's spread misses the specification's 1.2 % at fast. The CI row runs the 40 seeds at tt
+  only (1.09 % on c3d732e, 1.19 % on 59a4bf4).
+- Terms at fast, with the mismatch of one group left on at a time (schematic core, 40 seeds, 20
+  for the subgroups): every group 6.37 mV (1.07 %), the HBTs 4.33 mV, the buffer 2.47 mV (its top
+  mirror and cascodes 1.85 mV, its pair 0.80 mV), the core amplifier 2.10 mV (pair 1.82 mV, load
+  1.50 mV), the core mirror 1.41 mV and the resistors 0.95 mV. The HBT term comes through Q1,
+  whose 16 units each carry their own area draw. The schematic reads 1.07 % where the extraction
+  reads 1.34 % on the same seeds; the extraction splits fingers and segments, so the draws land
+  on other devices, and this was not resolved further.
+- Three attempts, extracted core, 40 seeds at fast, on copies of the circuit of 9014bbe:
+
+  ==  ==========================================================  =================================
+  #   Change                                                      VREF sigma over mean at fast
+  ==  ==========================================================  =================================
+  1   buffer top mirror M8, M9 at four times the area (72/0.6 um)  1.27 %, VBG 7.21 mV as before
+  2   1, Q2 of 256 units and R1 lengthened by 4/3                  0.90 % (0.80 % at tt), buffer
+                                                                   phase margin 51.7 deg at 70 pF
+  3   2, with the top mirror at twice the area (51/0.42 um)        0.92 %, phase margin 57.2 deg
+  ==  ==========================================================  =================================
+
+  Only the first keeps the specification's 1:8 ratio and the 12 by 12 array of the drawn core,
+  and it still misses, so none is kept. Within those bounds the HBT term, set by Q1's 16 units,
+  stays at about 4.3 mV of the 1.2 % budget (7.2 mV). The row stays listed with 1.34 %.
 
 Mode changes
 ~~~~~~~~~~~~

@@ -43,25 +43,25 @@ schematics with estimated wire loads, and so are the wires between the blocks.
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` on commit 59a4bf4 (`signoff run` on
+Figures are from the clean-clone run of `.ci/run` on commit 2bdd92a (`signoff run` on
 signoff/bgr.toml and signoff/tafra.toml, empty HOME), with the drawn core extracted in every
 bench that includes it and the rest on the schematic with estimated wire loads. That run ended in
 SIGNOFF PASS for bgr and SIGNOFF OPEN for tafra: every binding row of the specification is met at
 tt, slow and fast by the benches that CI runs, and what fails is on the list of open items (the
 model, logic and flow rows, not built yet). Outside CI, the recorded runs miss the
-specification's 1.2 % VREF spread at fast (1.34 % over 40 seeds) and the 0.5 mV hold at one
-crossed corner (below). Nothing is from the model.
+specification's 1.2 % VREF spread at fast (1.34 % over 40 seeds), and the whole macro on a
+100 us supply ramp at fast misses its 0.5 mV hold (below). Nothing is from the model.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Kick settling, against the settled period | at most 0.5 mV | 0.025 | 0.078 | 0.017 | extracted core | kick |
 | Supply rejection, DC to 1 MHz | at least 26 dB | 32.6 | 32.0 | 33.0 | extracted core | psrr |
-| READY after PD release | at most 5 us | 4.18 | 4.23 | 4.07 | extracted core | wake |
-| VREF error from READY on | at most 0.5 mV | 0.153 | 0.055 | 0.341 | extracted core | wake |
+| READY after PD release | at most 5 us | 4.38 | 4.43 | 4.27 | extracted core | wake |
+| VREF error from READY on | at most 0.5 mV | 0.140 | 0.025 | 0.286 | extracted core | wake |
 | Power-down current | at most 500 nA at fast | | | 254 | extracted core | pd |
 | Drift, -20 to 85 C at 1.2 V | at most 60 ppm/C | 7.3 | 13.7 | 17.5 | extracted core | drift |
 | Core drift, VBG, bgr alone | at most 60 ppm/C | 8.4 | 11.6 | 15.0 | extracted core | core_drift |
-| Untrimmed VREF sigma over mean, 40 seeds | at most 1.2 % | 1.19 % | | | extracted core | mismatch |
+| Untrimmed VREF sigma over mean, 40 seeds | at most 1.2 % | 1.193 % | | | extracted core | mismatch |
 | VBG after both ramps over 10 seeds (project) | 0.57 to 0.63 V | | 0.584 to 0.614 (slow and fast together) | | extracted core | startup |
 | Active power | at most 1.0 mW at tt | 0.808 | | | extracted core | wake |
 | Settled VREF, whole macro | 0.594 to 0.606 V at tt, 0.57 to 0.63 V | 0.6002 | 0.6023 | 0.5976 | extracted core | wake |
@@ -74,15 +74,12 @@ crossed corner (below). Nothing is from the model.
 | VREF at core_ok on a 1 ms ramp (project) | at most 0.3 mV | 0.152 | 0.169 | 0.107 | extracted core | supply_ramp |
 | Model agreement, SNDR loss, logic bench, reset test, flow | | not built | | | | |
 
-The wake hold row, missed on the extracted core in the previous clean-clone run (0.567 and
-0.909 mV at tt and fast), is met now. The start-up overshoot left VBG settling when the filter
-short opened; the core amplifier's tail was doubled and the short now opens at count 64, with
-READY at count 72 (design notes, drawn core). A 100 ns PD pulse during a wake delayed READY past
-5 us because the filter kept its charge; Cf is now emptied in power-down, and the recorded
-mode-change runs raise READY 4.08 to 4.53 us after a PD release at tt and slow. The crossed
-corners (the line excursion misses 0.3 mV at two of them and the wake hold 0.5 mV at ff MOS
-with wcs passives, 1.32 V, 85 C), the 100 us supply ramp (met at tt and slow, not settled at
-fast) and the mismatch runs at slow and fast are in the design notes.
+The filter short opens at count 68 and READY rises at count 76 of the 20 MHz clock after the
+core is up. Cf is emptied in power-down through the short by a thin-oxide NMOS on VBG, so that a
+short PD pulse during a wake restarts from an empty filter. The mismatch row is met with almost
+no margin (1.193 % against 1.2 %). The crossed corners (the line excursion misses 0.3 mV at two of
+them, and two do not converge), the 100 us supply ramp (met at tt and slow, 1.195 mV at fast),
+the mismatch runs at slow and fast and the mode changes are in the design notes.
 
 The planted faults are caught in the same run: the start-up gate (`tests/faults/startup_gate.patch`,
 in the schematic and the layout) fails the startup row, one Q2 emitter left open
@@ -110,9 +107,9 @@ packages of `requirements.txt`). `CORNER=slow make wake` runs another corner. `.
 `make test`.
 
 The wake bench takes about 20 minutes of CPU at one corner with the extracted core, against a
-target of 3 minutes. The clean-clone run of `.ci/run` on commit 59a4bf4, with an empty HOME, took
-1951 s (32.5 minutes) of wall time on 8 cores, over the 30-minute aim; two crossed-corner runs at
-the lowest priority shared the machine with it.
+target of 3 minutes. The two sign-off configurations run side by side. The clean-clone run of
+`.ci/run` on commit 2bdd92a, with an empty HOME, took 1460 s (24.3 minutes) of wall time on 8
+cores; recorded runs at the lowest priority shared the machine with it.
 
 ## Layout of the repository
 
