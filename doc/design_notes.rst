@@ -399,6 +399,16 @@ script edits copies of the netlists in its own folder under build/, never the pr
   tail, such as the filter's 3 Mohm and 5 pF (15 us), through which VF follows VBG once the short
   is open; this was not checked. The VDD at READY at fast is computed from the ramp, since the
   check printed no row. The tt figure is within 0.03 mV of the limit.
+- The fast corner was run again with 50 us after the ramp (``make record-ramp RAMP_CORNERS=fast
+  RAMP_SETTLE=50e-6``, commit 2756d18, the same core and buffer). VREF settles, and the check
+  fails: READY at 87.03 us (1.149 V), 1.050 mV from the settled period at READY, 1.195 mV at
+  worst. VREF sits near 0.5983 V while the supply still rises and falls by 1.2 mV over about
+  30 us once it stops at 100 us. Short runs of tafra_analog at fast (schematic core) with the
+  supply ramped from 1.15 to 1.32 V at the same 13.2 V/ms show VBG 0.68 mV high during the ramp,
+  twice as much as at half the slope, with the core amplifier's input 98 uV off. With the mirror
+  cascodes MC1 to MC3 at half their width the input moved 51 uV and VBG 0.33 mV, so most of it
+  is their well capacitance to the ramping supply, whose current adds to every branch. VF - VBG
+  and VREF - VF add about 0.12 mV each. No fix has been tried yet.
 - The supply-ramp case on the analog blocks alone is a CI row now (supply_ramp bench, 1 ms ramp,
   extracted core). core_ok rises at 1.103, 1.106 and 1.100 V at tt, slow and fast, VREF is then
   0.245, 0.248 and 0.202 mV from its final value (limit 0.3 mV), and core_ok never falls again.
