@@ -579,7 +579,8 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   9014bbe's circuit, extracted core) starts on both ramps everywhere, with VBG from 0.596 to
   0.604 V. The same run took the startup_mismatch row's 10 seeds a ramp at every crossing; all
   180 start, with VBG from 0.584 to 0.617 V.
-- The wake bench at the crossings (same command with wake, commit d33ae89, twice the time-out):
+- The wake bench at the crossings (same command with wake, commit d33ae89, twice the time-out,
+  counts 64 and 72):
 
   ========================  ===========  ===========  ================================
   Crossing                  READY (us)   Hold (mV)    VF minus VBG at open, READY (mV)
@@ -615,7 +616,25 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
 
   The second is kept. The third meets the hold with more margin, but the noise estimate rose to
   123.9, 110.5 and 143.0 uVrms at tt, slow and fast (noise bench, extracted core), from 105.0,
-  93.2 and 121.7, since the filter's corner doubles. At two crossings the reference transient
-  (tafra_analog from its operating point) did not converge, as the psrr bench at the first of
-  them.
+  93.2 and 121.7, since the filter's corner doubles.
+- The wake bench at the crossings on the kept design (commit 2bdd92a, the same command):
+
+  ========================  ===========  ===========  ================================
+  Crossing                  READY (us)   Hold (mV)    VF minus VBG at open, READY (mV)
+  ========================  ===========  ===========  ================================
+  ss, 1.14 V, 85 C, wcs     4.63         0.130        0.069, -0.074
+  ff, 1.14 V, 85 C, bcs     4.37         0.403        0.022, 0.061
+  ff, 1.32 V, -20 C, bcs    4.17         0.183        0.032, 0.010
+  ss, bcs, 1.14 V, -20 C    4.43         no value     0.134, 0.048
+  ff, wcs, 1.32 V, 85 C     4.32         0.443        -0.174, 0.096
+  sf, 1.14 V, -20 C         4.33         0.208        0.077, 0.139
+  fs, 1.14 V, -20 C         4.33         0.094        0.109, -0.014
+  sf, 1.32 V, 85 C          4.37         0.091        -0.154, 0.036
+  fs, 1.32 V, 85 C          4.37         0.148        0.062, -0.030
+  ========================  ===========  ===========  ================================
+
+  The hold is met at eight crossings. At ss MOS with bcs passives, 1.14 V, -20 C the wake itself
+  ran (READY read from its own record), but the reference transient's operating point did not
+  converge, as before, so there is no hold figure. At sf, 1.32 V, 85 C the reference converged
+  this time. READY comes latest at ss, 1.14 V, 85 C (4.63 us).
 
