@@ -457,22 +457,28 @@ Mode changes
 ~~~~~~~~~~~~
 
 Design review L3, ``make record-modes`` (tools/records.toml, extracted core, tt and slow), run on
-the circuit of commit 9014bbe, which empties Cf in power-down. READY is timed from the last PD
-release or supply recovery, and the hold error is judged from READY on against the wake bench's
-reference.
+the circuit of commit 2bdd92a: Cf is emptied in power-down through the short by an NMOS on VBG,
+the short opens at count 68 and READY rises at 76. READY is timed from the last PD release or
+supply recovery, and the hold error is judged from READY on against the wake bench's reference.
 
 =======================================  ================  ===============  =================
 Mode                                     READY (tt, slow)  Hold (tt, slow)  READY fell
 =======================================  ================  ===============  =================
-1: 1 us power-down after a settled run   4.08, 4.13 us     0.189, 0.194 mV  once, at PD
-2: PD high for 100 ns at 2 us into wake  4.08, 4.53 us     0.271, 0.329 mV  never (still low)
-3: supply dip to 1.0 V for 2 us          4.38, 5.28 us     0.121, 0.078 mV  once, in the dip
+1: 1 us power-down after a settled run   4.28, 4.33 us     0.164, 0.158 mV  once, at PD
+2: PD high for 100 ns at 2 us into wake  4.28, 4.73 us     0.214, 0.246 mV  never (still low)
+3: supply dip to 1.0 V for 2 us          4.58, 5.48 us     0.118 mV, none   once, in the dip
 =======================================  ================  ===============  =================
 
+- Mode 3 at slow gives no hold figure: the run ends 2.8 us after READY, so only 56 kicks follow
+  it against the 60 that the measurement needs. Over those 56 kicks VREF stays within 0.077 mV
+  (read from the run's record with the same functions). A longer run was not made.
+- The same target on commit 9014bbe (the thick-oxide device on VF, counts 64 and 72) gave READY
+  4.08 and 4.13 us in mode 1, 4.08 and 4.53 us in mode 2 and 4.38 and 5.28 us in mode 3, with
+  holds of 0.189, 0.194, 0.271, 0.329, 0.121 and 0.078 mV.
 - Before the filter's discharge device (commit 51a6a44, same decks), mode 2 gave READY 5.63 and
   7.48 us, over the 5 us limit, with holds of 0.126 and 0.079 mV; mode 1 gave 4.08 and 4.13 us
   with 0.212 and 0.292 mV. The cause and fix are under Sequencer and top level.
-- Mode 3 recovers from the dip with READY 4.38 and 5.28 us after the supply returns. The
+- Mode 3 recovers from the dip with READY 4.58 and 5.48 us after the supply returns. The
   specification times READY from a PD release only, so no limit applies; the slow figure is
   given here for the next review.
 

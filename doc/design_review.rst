@@ -200,5 +200,6 @@ schematic in scratch copies. L1 to L3 come from a reading of the netlists, bench
      - not shown
      - The recorded run found READY 5.63 and 7.48 us after a 100 ns PD pulse mid-wake: the
        filter kept its charge, the restarted core overshot and the supply detector dropped
-       core_ok again. A thick-oxide NMOS now empties Cf in power-down (READY 4.08 and 4.53 us).
+       core_ok again. An NMOS on VBG now empties Cf through the closed short in power-down
+       (READY 4.28 and 4.73 us on 2bdd92a).
      - ``make record-modes`` at tt and slow, results in the design notes
