@@ -430,7 +430,9 @@ fast    80 of 80 start, 0.582 to 0.617 V            1.34 % (8.00 mV), missed
 ======  ==========================================  =====================================
 
 - VREF's spread misses the specification's 1.2 % at fast. The CI row runs the 40 seeds at tt
-  only (1.09 % on c3d732e, 1.19 % on 59a4bf4).
+  only (1.09 % on c3d732e, 1.19 % on 59a4bf4, 1.193 % on 2bdd92a). The VREF half, repeated on
+  2bdd92a (``signoff sim signoff/tafra.toml mismatch --corner slow,fast --samples 40``), gives
+  1.066 % at slow and 1.339 % at fast, with VBG's sigma 5.81 and 7.21 mV as before.
 - Terms at fast, with the mismatch of one group left on at a time (schematic core, 40 seeds, 20
   for the subgroups): every group 6.37 mV (1.07 %), the HBTs 4.33 mV, the buffer 2.47 mV (its top
   mirror and cascodes 1.85 mV, its pair 0.80 mV), the core amplifier 2.10 mV (pair 1.82 mV, load
