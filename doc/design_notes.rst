@@ -409,6 +409,13 @@ script edits copies of the netlists in its own folder under build/, never the pr
   cascodes MC1 to MC3 at half their width the input moved 51 uV and VBG 0.33 mV, so most of it
   is their well capacitance to the ramping supply, whose current adds to every branch. VF - VBG
   and VREF - VF add about 0.12 mV each. No fix has been tried yet.
+- A second run at fast on the circuit of 2bdd92a read READY at 87.03 us again, 1.009 mV at
+  READY and 1.180 mV at worst. READY had not moved with the new counts because tools/ramp_check.py
+  reused the sequencer library that an earlier run had built from the RTL with counts 64 and 72,
+  so that run had the new filter and the old sequencer. The check now builds the library again
+  when the RTL is newer, and a test covers it. The four extra counts would move READY by 0.2 us,
+  while VREF falls for about 30 us after the ramp, so the miss stands; a run with the new
+  sequencer was not made.
 - The supply-ramp case on the analog blocks alone is a CI row now (supply_ramp bench, 1 ms ramp,
   extracted core). core_ok rises at 1.103, 1.106 and 1.100 V at tt, slow and fast, VREF is then
   0.245, 0.248 and 0.202 mV from its final value (limit 0.3 mV), and core_ok never falls again.

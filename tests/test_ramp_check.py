@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -90,3 +91,17 @@ def test_dead_sequencer_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ramp_check.subprocess, "run", run)
     with pytest.raises(ramp_check.CheckError, match="could not load the sequencer"):
         ramp_check.simulate(tmp_path)
+
+
+def test_library_from_older_rtl_is_not_current(tmp_path):
+    source = tmp_path / "tafra_seq.sv"
+    library = tmp_path / "tafra_seq_cosim.so"
+    source.write_text("module tafra_seq; endmodule\n")
+    library.write_text("built")
+    os.utime(library, (1_000_000, 1_000_000))
+    os.utime(source, (2_000_000, 2_000_000))
+    assert not ramp_check.is_current(library, [source])
+    os.utime(library, (3_000_000, 3_000_000))
+    assert ramp_check.is_current(library, [source])
+    library.unlink()
+    assert not ramp_check.is_current(library, [source])

@@ -74,12 +74,24 @@ def power_up_states(seeds):
     return states
 
 
+def is_current(target, sources):
+    """True when target exists and is no older than any of its sources."""
+    if not target.exists():
+        return False
+    return all(target.stat().st_mtime >= source.stat().st_mtime for source in sources)
+
+
 def build_library(folder, state):
     """A d_cosim library whose sequencer starts in the given state (None keeps Verilator's zeros)."""
     folder.mkdir(parents=True, exist_ok=True)
     library = folder / "tafra_seq_cosim.so"
-    if library.exists():
+    sources = [ROOT / "rtl/tafra_seq_cosim.sv", ROOT / "rtl/tafra_seq.sv"]
+    if is_current(library, sources):
         return library
+
+    # A library left from older RTL would run the old sequencer, so it is built again.
+    library.unlink(missing_ok=True)
+    shutil.rmtree(folder / "tafra_seq_cosim_obj_dir", ignore_errors=True)
     vlnggen = Path(shutil.which("ngspice")).resolve().parent.parent / "share/ngspice/scripts/vlnggen"
     source = folder / "tafra_seq_cosim.v"
     if not source.exists():
