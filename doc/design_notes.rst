@@ -407,8 +407,9 @@ script edits copies of the netlists in its own folder under build/, never the pr
   supply ramped from 1.15 to 1.32 V at the same 13.2 V/ms show VBG 0.68 mV high during the ramp,
   twice as much as at half the slope, with the core amplifier's input 98 uV off. With the mirror
   cascodes MC1 to MC3 at half their width the input moved 51 uV and VBG 0.33 mV, so most of it
-  is their well capacitance to the ramping supply, whose current adds to every branch. VF - VBG
-  and VREF - VF add about 0.12 mV each. No fix has been tried yet.
+  scales with the cascodes' size, likely through their capacitance to the ramping supply (their
+  n-well is on VDD); the path was not separated further. VF - VBG and VREF - VF add about 0.12 mV
+  each. No fix has been tried yet.
 - A second run at fast on the circuit of 2bdd92a read READY at 87.03 us again, 1.009 mV at
   READY and 1.180 mV at worst. READY had not moved with the new counts because tools/ramp_check.py
   reused the sequencer library that an earlier run had built from the RTL with counts 64 and 72,
