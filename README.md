@@ -77,9 +77,10 @@ specification's 1.2 % VREF spread at fast (1.34 % over 40 seeds), and the whole 
 The filter short opens at count 68 and READY rises at count 76 of the 20 MHz clock after the
 core is up. Cf is emptied in power-down through the short by a thin-oxide NMOS on VBG, so that a
 short PD pulse during a wake restarts from an empty filter. The mismatch row is met with almost
-no margin (1.193 % against 1.2 %). The crossed corners (the line excursion misses 0.3 mV at two of
-them, and at one the psrr and wake references do not converge), the 100 us supply ramp (met at tt and slow, 1.195 mV at fast),
-the mismatch runs at slow and fast and the mode changes are in the design notes.
+no margin (1.193 % against 1.2 %). The crossed corners (the line excursion misses 0.3 mV at two
+of them, and at one the psrr and wake references do not converge), the 100 us supply ramp (met
+at tt and slow, 1.195 mV at fast), the mismatch runs at slow and fast and the mode changes are
+in the design notes.
 
 The planted faults are caught in the same run: the start-up gate (`tests/faults/startup_gate.patch`,
 in the schematic and the layout) fails the startup row, one Q2 emitter left open
