@@ -219,7 +219,7 @@ Drawn core
   The two sign-off configurations ran one after the other, and bgr's (about 6 minutes) added to
   the total while the last wake runs of tafra left most cores idle. They now run side by side.
   The clean-clone run of 2bdd92a took 1460 s (24.3 minutes), with three recorded runs at the
-  lowest priority beside it.
+  lowest priority beside it, and that of 8ab387f 1624 s (27.1 minutes) alone.
 - The clean-clone run of 505ca5f failed on the drift bench at tt: its operating point on the
   extracted core with the doubled amplifier tail failed gmin and source stepping, with an HBT's
   temperature limiting receiving NaN. The drift bench now steps gmin first and guesses the

@@ -108,9 +108,9 @@ packages of `requirements.txt`). `CORNER=slow make wake` runs another corner. `.
 `make test`.
 
 The wake bench takes about 20 minutes of CPU at one corner with the extracted core, against a
-target of 3 minutes. The two sign-off configurations run side by side. The clean-clone run of
-`.ci/run` on commit 2bdd92a, with an empty HOME, took 1460 s (24.3 minutes) of wall time on 8
-cores; recorded runs at the lowest priority shared the machine with it.
+target of 3 minutes. The two sign-off configurations run side by side. The clean-clone runs of
+`.ci/run` with an empty HOME on 8 cores took 1460 s on commit 2bdd92a, with recorded runs at the
+lowest priority beside it, and 1624 s (27.1 minutes) on commit 8ab387f, alone.
 
 ## Layout of the repository
 
