@@ -229,19 +229,23 @@ Limits of this cut
   buffer's top mirror added about 15 uVrms to the core's noise through the filter.
 - The wake bench takes about 20 minutes of CPU at one corner against a 3-minute target.
 - At two crossed corners the line excursion misses its project bar of 0.3 mV (0.365 mV at ss,
-  1.14 V, 85 C and 0.354 mV at sf, 1.32 V, 85 C). At ss MOS with bcs passives, 1.14 V, -20 C the
+  1.14 V, 85 C and 0.354 mV at sf, 1.32 V, 85 C; ``make record-crossings``, extracted core,
+  circuit of c3d732e). At ss MOS with bcs passives, 1.14 V, -20 C the
   operating point of the psrr bench and of the wake bench's reference does not converge. The
   wake hold is met at the other eight crossings, at worst 0.443 mV at ff MOS with wcs passives,
-  1.32 V, 85 C, and READY comes at most 4.63 us after the release. The design notes give the
+  1.32 V, 85 C, and READY comes at most 4.63 us after the release (wake bench, extracted core,
+  commit 2bdd92a). The design notes give the
   figures at every crossing.
 - The untrimmed sigma is 1.193 % at tt (CI row), 1.07 % at slow and 1.34 % at fast over 40 seeds
-  (``make record-mismatch-corners``): the specification's 1.2 % is missed at fast and met with
+  (``make record-mismatch-corners``, extracted core, circuit of 9014bbe, and 1.066 and 1.339 %
+  again on 2bdd92a): the specification's 1.2 % is missed at fast and met with
   almost no margin at tt. The HBT term through Q1's 16 units sets most of it.
 - PD pulsed high for 100 ns at 2 us into a wake gives READY 4.28 us (tt) and 4.73 us (slow)
-  after the last release (``make record-modes``, commit 2bdd92a), since Cf is emptied in
-  power-down. Before that change it gave 5.63 and 7.48 us.
+  after the last release (``make record-modes``, extracted core, commit 2bdd92a), since Cf is
+  emptied in power-down. Before that change it gave 5.63 and 7.48 us.
 - On a 100 us supply ramp of the whole macro with the kicks running (``make record-ramp``,
   schematic core) READY rises and every kick from READY on holds within 0.5 mV at tt (0.472 mV)
-  and slow (0.118 mV). At fast READY rises at 87 us while the supply still climbs, and VREF is
-  then 1.05 mV from its settled value (1.195 mV at worst): the supply slope lifts VBG by about
-  0.68 mV until the ramp ends.
+  and slow (0.118 mV), both on commit 78c15aa. At fast (commit 2756d18) READY rises at 87 us
+  while the supply still climbs, and VREF is then 1.05 mV from its settled value (1.195 mV at
+  worst). Short runs of tafra_analog on the schematic core show the supply slope lifting VBG by
+  about 0.68 mV until the ramp ends.

@@ -572,7 +572,9 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
   0.031 to 0.286 mV at the nine crossings, but the clean-clone run of .ci/run on it lost the
   operating point of the kick bench at slow, of the wake bench's reference at fast and of the pd
   bench at fast (an HBT's temperature limiting received NaN in gmin stepping, and the cascodes'
-  source nodes were left singular), so it was reverted (bbc6fdd). The core loop's phase margin
+  source nodes were left singular), so it was reverted (bbc6fdd). Its redrawn NMOS row also
+  broke the context of the planted start-up fault's patch, which was regenerated in that commit
+  and went back with the revert. The core loop's phase margin
   with it was 55.2, 51.0 and 59.1 deg at tt, slow and fast. The line row at the two hot
   crossings stays listed.
 - The ramp hold, which missed at ff, 1.32 V, -20 C on the first cut (0.337 mV), is met at every

@@ -78,9 +78,10 @@ The filter short opens at count 68 and READY rises at count 76 of the 20 MHz clo
 core is up. Cf is emptied in power-down through the short by a thin-oxide NMOS on VBG, so that a
 short PD pulse during a wake restarts from an empty filter. The mismatch row is met with almost
 no margin (1.193 % against 1.2 %). The crossed corners (the line excursion misses 0.3 mV at two
-of them, and at one the psrr and wake references do not converge), the 100 us supply ramp (met
-at tt and slow, 1.195 mV at fast), the mismatch runs at slow and fast and the mode changes are
-in the design notes.
+of them, and at one the psrr and wake references do not converge), the 100 us supply ramp
+(`make record-ramp`, schematic core: met at tt and slow on 78c15aa, 1.195 mV at fast on
+2756d18), the mismatch runs at slow and fast and the mode changes (extracted core) are in the
+design notes with the commits that made them.
 
 The planted faults are caught in the same run: the start-up gate (`tests/faults/startup_gate.patch`,
 in the schematic and the layout) fails the startup row, one Q2 emitter left open
