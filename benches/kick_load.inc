@@ -20,9 +20,10 @@ xmkp top kickb VREF VDD sg13_lv_pmos w=8u l=0.13u ng=2
 * BENCH CLOCK AND PHASES
 * The ADC's phase generator gives non-overlapping phases: VREF is kicked from 0.5 to 22.5 ns
 * of each period and the capacitor is emptied from 25.5 to 47.5 ns.
+* The capacitor floats at the operating point, so the first kick waits for the first dump at 50.5 ns.
 vclk clk_source 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
 rclk clk_source clk 50
-vkick kick_source 0 pulse(0 {vdd} 0.5n 200p 200p 21.8n 50n)
+vkick kick_source 0 pulse(0 {vdd} 50.5n 200p 200p 21.8n 50n)
 rkick kick_source kick_in 50
 vdump dump_source 0 pulse({vdd} 0 25.5n 200p 200p 21.8n 50n)
 rdump dump_source dump_in 50
