@@ -83,21 +83,26 @@ wake: setup all
 # Longer sweeps of the design review, run by hand; their results are kept in doc/design_notes.rst.
 CORES ?= 2
 
-record-startup-skew: netlist
-	CORES=$(CORES) bash tools/bgr_runs.sh skew
-	CORES=$(CORES) bash tools/bgr_runs.sh seeds 40
+# The seeds run goes on after a failed skew run, and the target fails at the end.
+record-startup-skew: all
+	status=0; \
+	CORES=$(CORES) bash tools/bgr_runs.sh skew || status=1; \
+	CORES=$(CORES) bash tools/bgr_runs.sh seeds 40 || status=1; \
+	exit $$status
 
-record-drift-ratio: netlist
+record-drift-ratio: all
 	CORES=$(CORES) bash tools/bgr_runs.sh ratio
 
-record-mismatch-terms: netlist
+record-mismatch-terms: all
 	CORES=$(CORES) bash tools/bgr_runs.sh groups 40
 
 # Start-up and VREF spread over 40 seeds at the slow and fast corners.
 record-mismatch-corners: all
 	mkdir -p $(BUILD)/records
-	signoff sim signoff/tafra.toml startup --corner slow,fast --samples 40 -j $(CORES) | tee $(BUILD)/records/startup_seeds.txt
-	signoff sim signoff/tafra.toml mismatch --corner slow,fast --samples 40 -j $(CORES) | tee $(BUILD)/records/mismatch_corners.txt
+	set -o pipefail; status=0; \
+	signoff sim signoff/tafra.toml startup --corner slow,fast --samples 40 -j $(CORES) | tee $(BUILD)/records/startup_seeds.txt || status=1; \
+	signoff sim signoff/tafra.toml mismatch --corner slow,fast --samples 40 -j $(CORES) | tee $(BUILD)/records/mismatch_corners.txt || status=1; \
+	exit $$status
 
 # Each block's shortest benches once at the crossed corners of tools/crossings.toml.
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_fastpassive_low_cold,ff_slowpassive_high_hot,sf_low_cold,fs_low_cold,sf_high_hot,fs_high_hot
@@ -105,14 +110,16 @@ CROSSING_BENCHES ?= core_loop trip startup loop psrr line supply_ramp kick wake
 
 record-crossings: all
 	mkdir -p $(BUILD)/records
+	set -o pipefail; failed=""; \
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim tools/crossings.toml $$bench --corner $(CROSSINGS) -j $(CORES) | tee $(BUILD)/records/crossings_$$bench.txt; \
-	done
+	  signoff sim tools/crossings.toml $$bench --corner $(CROSSINGS) -j $(CORES) | tee $(BUILD)/records/crossings_$$bench.txt || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossing benches that failed:$$failed"; exit 1; fi
 
 # Short power-down (mode 1), PD pulsed during a wake (mode 2) and a supply dip (mode 3).
 record-modes: all
 	mkdir -p $(BUILD)/records
-	signoff sim tools/records.toml modes --corner tt,slow --at mode=1,2,3 -j $(CORES) | tee $(BUILD)/records/modes.txt
+	set -o pipefail; signoff sim tools/records.toml modes --corner tt,slow --at mode=1,2,3 -j $(CORES) | tee $(BUILD)/records/modes.txt
 
 # The whole macro on a supply ramp with PD low, the clock and the kicks running, one corner a job.
 RAMP ?= 1e-4

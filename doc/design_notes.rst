@@ -333,6 +333,119 @@ Benches and measurements
   default sparse solver converges at tt, slow and fast with the same figures as before (single
   runs: 32.55, 31.97 and 32.99 dB; 7.26, 13.72 and 17.53 ppm/C). Those two benches now run
   without KLU.
+- The kick bench's first kick was not a whole kick. Both switches of the sampling capacitor are
+  off at the operating point, so the capacitor floated where the leakages put it, and the first
+  kick came at 0.5 ns, before any dump phase. At slow it dropped VREF by 1.0 mV against 2.2 mV for
+  a kick of the settled period (CI run of a9b23c7), so the printed first residue was the response
+  to a partial kick. The kick phase now starts at 50.5 ns, after the first dump. On 61e3b70
+  (``signoff sim signoff/tafra.toml kick --corner tt``, extracted core) the first kick drops
+  VREF by 2.845 mV against 2.853 mV for the last kick of the run, its residue at 40 ns is
+  -0.121 mV, and the periodic figure reads 0.012 mV against 0.025 mV before. The partial first
+  kick is the likely cause of the difference; this was not checked further.
+  The run took 3.8 minutes of CPU.
+
+Model
+-----
+
+The model (``model/buffer.py``) treats the buffer as three nodes, stage1, the nulling
+resistor's node (zero) and VREF, with FB tied to VREF. A fourth state is the first stage's output
+current, which lags its input by tau1 and stands for the folding and mirror nodes. The model bench
+(``python3 -m model.bench``, bench ``model`` of signoff/tafra.toml) takes every parameter from its
+own decks at the same corner:
+
+- rz and cc come from the operating point of the macro (gds of XM15, capacitance of XC1).
+- The other parameters come from two AC runs of the macro. A 1 A AC current drives stage1 or
+  VREF while the other node is held at AC ground by 1 F behind a 0 V source, which reads its
+  current. The current of the Miller branch (rz in series with cc) is taken out of each reading.
+- They are read at 10 MHz, inside the band of a kick's response, except g1, which is read at
+  1 kHz where cc carries almost nothing.
+- The kick is the emptied sampling capacitor (Cs read from the kick deck) switched onto VREF at
+  its operating point. Cs loads VREF for the measured kick phase and then leaves with its charge.
+  Each phase is a matrix exponential.
+
+The transistor kick (``benches/model_kick.sp``) runs the macro with kick_load.inc gated by a
+READY that we drive from the deck. The capacitor is held empty until the first falling clock
+edge, dumped once, kicked once at 50.5 ns and held empty again when READY falls at 74 ns. The
+bench fails unless the kick phase rises and falls exactly once and the capacitor's plate is within
+10 mV of ground when the kick starts. The deviation is VREF less its value 0.5 ns before the kick,
+and model.agree_mv is the largest difference from 10 to 40 ns on a 0.1 ns grid, 40 ns included.
+
+The noise estimate takes three .noise runs of the macro with the filter short open. The core's
+density is read at VBG, the filter's own at VF with VBG held, and the buffer's own at VREF with
+VF held. The model passes the core's noise through Rf Cf (Rf from the rppd's r_ac) and its own
+VF-to-VREF gain, the filter's own through that gain, and adds the buffer's own, then integrates
+from 1 kHz to 20 MHz. At tt the three parts are 54.2, 27.1 and 85.1 uVrms, so the buffer's own
+noise, which includes its bias from IBUF, is the largest.
+
+Results of the model bench (``signoff sim signoff/tafra.toml model --corner X``, working tree on
+top of 2d3aaad, drawn core extracted, filter, buffer and decoupling on the schematic). The
+transistor figures are from the schematic with the extracted core, the others from the model.
+
+=================================================  =======  =======  =======
+Figure                                             tt       slow     fast
+=================================================  =======  =======  =======
+model.agree_mv (at most 0.15 mV)                   0.105    0.083    0.108
+model.residue_mv, model at 40 ns                   0.138    0.141    0.125
+model.tran_residue_mv, transistors at 40 ns        0.124    0.133    0.113
+model.tran_peak_mv, transistors, 10 to 40 ns       0.557    0.431    0.590
+model.tran_drop_mv, transistors, first 10 ns       2.84     2.33     3.03
+model.pm_deg, model loop at 100 pF                 67.0     66.5     67.0
+model.ugf_mhz                                      28.9     30.2     27.6
+model.zout_error_pct, 1 kHz to 100 MHz             3.2      3.0      3.5
+model.noise_uvrms, 1 kHz to 20 MHz                 104.5    92.9     120.9
+model.sndr_loss_db (stretch, at most 0.5 dB)       -0.029   -0.027   -0.023
+Wall time of the bench                             63 s     73 s     63 s
+=================================================  =======  =======  =======
+
+The model's loop agrees with the loop bench (PM 65.6, 65.2 and 65.4 deg at 100 pF, UGF
+29.3 MHz at tt), and its noise with the noise bench (105.0, 93.2 and 121.7 uVrms, clean-clone
+run of 2bdd92a).
+
+- In scratch runs of the model at tt, three nodes with the operating point's gm of XM7
+  (0.574 mS) as gm1 gave 0.17 mV, with the output impedance 20 % low from 100 kHz to 30 MHz.
+  About a fifth of M7's signal current goes into the fold node's own conductances (M9 and M7,
+  about 56 uS against the cascode's 0.25 mS), so the first stage delivers 0.46 mS. With gm1 read
+  by AC with stage1 held, the impedance matched up to 10 MHz, but it was 8 to 15 % low from 25
+  to 60 MHz and the agreement fell to 0.25 mV. The folding and mirror nodes delay the first
+  stage's current by about 0.7 ns. The lag tau1, read from the phase of the measured gm1, brings
+  the impedance within 3.5 % of the transistors' up to 100 MHz at every corner.
+- What remains is mostly the kick's large-signal behaviour. At tt an ideal 0.3 pC current
+  impulse on VREF differs from the model by up to 0.135 mV at 10 ns, and a 0.03 pC impulse,
+  scaled up ten times, by 0.047 mV (scratch runs of the macro at tt, outside the bench). During
+  a kick stage1 swings 14 mV and the nulling resistor's Vds reaches 11 mV against its 16 mV of
+  overdrive (8.6 mV at slow, 31 mV at fast), so rz does not stay at its operating point. The
+  model stays linear.
+- The emptied capacitor holds -3.8 mV when the kick starts, from the dump switch's charge
+  injection as it opens at 47.5 ns. The bench's first 1 mV check failed on it, and it now
+  accepts 10 mV. The model draws Cs VREF.
+- The isolated kick's drop is 2.836 mV at tt, against 2.843 mV for every kick from the third on
+  of a 1 us kick train with the same load (scratch run with kicks_from_ready=0), so the first
+  kick now starts from the same charge as the later ones.
+- Rerunning the transistor kick at tt with reltol 1e-5 and 0.02 ns steps moved the response by
+  at most 1 uV from 10 to 40 ns (scratch run).
+- A ``save`` line in a .noise deck drops onoise_spectrum, so the noise deck saves nothing. An
+  @-vector saved before a transient becomes one value a time point, so the kick deck reads Cs
+  after the run without saving it.
+- ngspice's ``dec 50 1k 20meg`` sweep ends at 19.95 MHz. The noise deck sweeps to 25 MHz and
+  the model integrates to 20 MHz exactly.
+
+- Under the planted nulling-resistor fault (tests/faults/nulling_resistor.patch, M15 at one of its
+  four fingers), the model bench on a patched copy (working tree on top of 2d3aaad, ``signoff sim
+  signoff/tafra.toml model --corner tt,slow,fast``) gives agree_mv 0.628, 0.419 and 0.510 mV at
+  tt, slow and fast, so model_agreement fails at every corner. The model's residue at 40 ns moves
+  from 0.138, 0.141 and 0.125 mV to 0.250, 0.277 and 0.211 mV, the transistors' from 0.124, 0.133
+  and 0.113 mV to 0.442, 0.369 and 0.396 mV, and the transistors' peak from 10 to 40 ns from
+  0.557, 0.431 and 0.590 mV to 2.28, 2.08 and 2.09 mV. The model's phase margin at 100 pF falls
+  to 18.4, 17.0 and 20.4 deg, against 14.9, 13.7 and 16.5 deg from the loop bench on the patched
+  copy, and its output impedance differs from the transistors' by up to 22 %. With the loop this
+  close to ringing, those few degrees give differences of several tenths of a mV. The SNDR loss
+  moves from -0.029, -0.027 and -0.023 dB to -0.017, -0.015 and -0.017 dB, within the replay's
+  resolution: the residues see VREF 22 ns after each draw, and the ringing's error there is a
+  fraction of an LSB. The fault has a second entry for the model_agreement row.
+- The SNDR loss reads slightly below zero at every corner. The reference error of a decision
+  mostly scales the stage's reference, and the quantization error of a coherent tone moves by a
+  few hundredths of a dB with any small change of the transfer, so a loss this small is below
+  what the replay resolves. A reference error a hundred times the model's costs 7.6 dB (tests).
 
 Recorded runs
 -------------
@@ -340,17 +453,40 @@ Recorded runs
 These are the runs of the design review that are make targets rather than bench rows. Each
 script edits copies of the netlists in its own folder under build/, never the product.
 
-- R1, ``make record-startup-skew``. With M1 widened or narrowed by 2 %, the core starts at every
-  corner and on both ramps, with VBG from 0.602 to 0.609 V (+2 %) and from 0.589 to 0.596 V
-  (-2 %). Over 40 mismatch seeds at tt all 80 ramps start, with VBG from 0.584 to 0.612 V.
-- R2, ``make record-drift-ratio``. With R2/R1 at 9.5 the drift is 314, 324 and 305 ppm/C at tt,
-  slow and fast, and VBG sits near 0.528 V. With the chosen 7.56 the drift rows hold (12.2, 23.0
-  and 5.0 ppm/C in the sign-off run).
-- R3 and R4, ``make record-mismatch-terms``, 40 seeds a group at tt. VREF sigma is 3.60 mV
-  (0.60 %) with only the HBT mismatch on, 3.50 mV (0.58 %) with only the MOS mismatch, 1.32 mV
-  (0.22 %) with only the resistors, and 5.07 mV (0.85 %) with all on. The three groups add in
-  quadrature to 5.19 mV. The kit's standard cells keep their MOS mismatch on in every group. The
-  netlist holds 145 npn13G2 instances (16 for Q1, 128 for Q2 and the detector's replica).
+- R1, ``make record-startup-skew CORES=3`` on the working tree on top of 2d3aaad (25 minutes).
+  The skewed variants edit M1 in the leaf netlist, which cannot reach the drawn layout, so they
+  run on the schematic core. With M1 widened by 2 % the core starts at every corner and on both
+  ramps, with VBG from 0.602 to 0.608 V. With M1 narrowed by 2 % it starts at the five points
+  that ran, with VBG from 0.589 to 0.595 V, but the 1 ms ramp at tt gives no figure. Its
+  transient stops at 0.906 ms on a time step too small in an npn13G2 (gear, reltol 1e-4), so the
+  target fails. The unpatched schematic runs that ramp (VBG 0.5999 V, ``signoff sim`` of startup
+  at tt with ``--schematic`` on a copy of the same tree), and a scratch copy of the failing deck
+  with the trapezoidal rule in place of gear read 0.5932 V. Over 40 mismatch seeds at tt on the
+  extracted core all 80 ramps start, with VBG from 0.586 to 0.618 V (sigma 6.4 mV).
+- R2, ``make record-drift-ratio CORES=3`` on the working tree on top of 2d3aaad (50 s). The
+  variant scales R2's lengths in the leaf netlist, so both ratios run on the schematic core. With
+  R2/R1 at 9.5 the drift is 353.9, 368.8 and 343.7 ppm/C at tt, slow and fast, and VREF sits
+  between 0.516 and 0.520 V. With the ratio of the drawn lengths, 7.351 (end resistance left
+  out), it is 5.3, 16.8 and 14.9 ppm/C against the specification's 60 ppm/C.
+- R3 and R4, ``make record-mismatch-terms CORES=3`` on the working tree on top of 2d3aaad
+  (8.5 minutes), 40 seeds a group at tt. The groups switch mismatch off in the leaf netlists,
+  which the drawn core cannot follow, so every group runs on the schematic core, the all-on group
+  too so that the four compare.
+
+  ====================  ==========  ================
+  Mismatch on           VREF sigma  Sigma over mean
+  ====================  ==========  ================
+  npn13G2 only          3.61 mV     0.60 %
+  MOS only              3.47 mV     0.58 %
+  rppd only             1.05 mV     0.18 %
+  all                   5.80 mV     0.97 %
+  ====================  ==========  ================
+
+  The three groups add in quadrature to 5.12 mV, and 40 seeds give each sigma to about 11 %. The
+  kit's standard cells keep their MOS mismatch on in every group, and cap_cmim is on only in the
+  all-on group. The core's leaf netlists hold 145 npn13G2 instances (16 for Q1, 128 for Q2 and
+  the detector's replica). On the extracted core CI's mismatch row reads 1.193 % over its own
+  40 seeds (clean-clone run of 2bdd92a), so the schematic's 0.97 % is not the product's figure.
 - R5, wake bench at slow. VF minus VBG is 0.147 mV when the short opens and 0.043 mV at READY
   (0.076 and 0.036 mV at tt, -0.022 and -0.023 mV at fast), against 0.1 mV budgeted for the Cf
   residue.
@@ -422,6 +558,36 @@ script edits copies of the netlists in its own folder under build/, never the pr
   0.245, 0.248 and 0.202 mV from its final value (limit 0.3 mV), and core_ok never falls again.
   The first cut read 5.18 mV at tt, and a version of the detector fed straight from VBG passed at
   0.881 V at slow with VREF 77 mV off.
+- LVS on a Q2 of 127 units. A copy of the working tree on top of 2d3aaad with
+  ``tests/faults/q2_dummy.patch`` applied (one Q2 unit wired as a dummy) was built with
+  ``make all`` and checked with ``signoff run signoff/bgr.toml --only lvs``. LVS passed, with 207
+  devices and 7 ports matched (the run ends SIGNOFF PARTIAL, since only LVS ran). ``make
+  check-npn`` on the same copy read 127 units on xcore_ve against 128 and failed. LVS merges the
+  parallel units and accepts their summed size within 1 %, so the project's own count stands in.
+- The planted nulling-resistor fault (``tests/faults/nulling_resistor.patch``) leaves M15 one of
+  its four 2.4 um fingers, which sizes Rz for about 400 pF. On a patched copy of the working tree
+  on top of 2d3aaad, built with ``make all``, ``signoff sim signoff/tafra.toml loop`` at tt, slow
+  and fast (extracted core, buffer on its schematic) misses 50 deg at every corner and every
+  decoupling value:
+
+  ======  ==============  ==================================  =========================
+  Corner  Rz times gm2    Phase margin, 70 / 100 / 130 pF     Crossover at 70 pF
+  ======  ==============  ==================================  =========================
+  tt      204.7           6.7 / 14.9 / 21.1 deg               72.4 MHz
+  slow    225.1           5.9 / 13.7 / 19.6 deg               72.3 MHz
+  fast    189.2           7.9 / 16.5 / 23.1 deg               72.0 MHz
+  ======  ==============  ==================================  =========================
+
+  The design review expected 40 to 42 deg for one finger. The zero moves four times lower, and
+  its lead lifts the crossover at 70 pF from 40.4 MHz (the same bench on an unpatched copy, tt,
+  61.7 deg) to 72.4 MHz, where the higher poles take the phase. A scratch run with two fingers
+  (Rz times gm2 102.4) read 31.5, 41.7 and 48.6 deg at tt, so on this circuit half the resistor
+  misses too, against the review's 58 to 60 deg. ``signoff run signoff/tafra.toml --only faults``
+  on a copy of the working tree reran the faulted loop at every corner with the same figures; its
+  clean reference run, which runs every row of the specification, was stopped unfinished. The
+  same command in the working tree on top of 2d3aaad, with both nulling-resistor entries, ran to
+  its end in 60 minutes and passed the faults check, 3 of 3 (startup_gate, nulling_resistor and
+  nulling_resistor_model).
 
 Mismatch at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~

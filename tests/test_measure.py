@@ -109,18 +109,23 @@ def test_main_fails_on_bad_input(tmp_path, capsys):
 
 # WAKE
 
-def wake_tables(folder, grid, release, ready, offset, current=0.5e-3):
+def wake_tables(folder, grid, release, ready, offset, current=0.5e-3, before=0.0, ready_low=(), reference_step=0.0):
+    """A wake record. before is an error that ends a period ahead of READY, and READY drops over each ready_low interval."""
     start = 1e-9
     drops = np.full(100, 3e-3)
     vref = kicked_vref(grid, start, drops)
     vref[grid < ready + 5 * PERIOD] += offset  # settling error that lasts a few kicks past READY
+    vref[grid < ready - PERIOD] += before
     pd = np.where(grid < release, VDD, 0.0)
     ready_level = np.where(grid < ready, 0.0, VDD)
+    for begin, end in ready_low:
+        ready_level[(grid >= begin) & (grid < end)] = 0.0
     write(folder, "wake.txt", {"time": grid, "vref": vref, "ready": ready_level, "pd": pd,
                                "phk": phase(grid, start), "vdd": np.full_like(grid, VDD),
                                "idd": np.full_like(grid, -current)})
     reference = np.linspace(0, 20 * PERIOD, 20 * 500 + 1)
-    write(folder, "wake_ref.txt", {"time": reference, "vref": kicked_vref(reference, start, drops[:20]),
+    steps = np.full(20, reference_step)
+    write(folder, "wake_ref.txt", {"time": reference, "vref": kicked_vref(reference, start, drops[:20], steps=steps),
                                    "phk": phase(reference, start)})
 
 
@@ -138,6 +143,33 @@ def test_wake_error_of_either_sign(tmp_path, grid):
     for offset in (0.25e-3, -0.45e-3):
         wake_tables(tmp_path, grid, release=0.2e-6, ready=1.0e-6, offset=offset)
         assert measure.wake(tmp_path)["err_mv"] == pytest.approx(1e3 * abs(offset), rel=1e-3)
+
+
+def test_wake_error_before_ready_is_not_judged(tmp_path, grid):
+    wake_tables(tmp_path, grid, release=0.2e-6, ready=1.0e-6, offset=0.1e-3, before=5e-3)
+    assert measure.wake(tmp_path)["err_mv"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_wake_takes_the_first_ready_rise(tmp_path, grid):
+    wake_tables(tmp_path, grid, release=0.2e-6, ready=1.0e-6, offset=0, ready_low=[(1.5e-6, 2.0e-6)])
+    figures = measure.wake(tmp_path)
+    assert figures["ready_us"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_wake_ignores_ready_high_before_release(tmp_path, grid):
+    wake_tables(tmp_path, grid, release=0.2e-6, ready=0.1e-6, offset=0, ready_low=[(0.15e-6, 1.0e-6)])
+    assert measure.wake(tmp_path)["ready_us"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_wake_needs_sixty_kicks_after_ready(tmp_path, grid):
+    wake_tables(tmp_path, grid, release=0.2e-6, ready=2.5e-6, offset=0)
+    with pytest.raises(measure.MeasureError, match="kicks follow READY, fewer than 60"):
+        measure.wake(tmp_path)
+
+
+def test_wake_reference_drift_size_and_sign(tmp_path, grid):
+    wake_tables(tmp_path, grid, release=0.2e-6, ready=1.0e-6, offset=0, reference_step=0.9e-6)
+    assert measure.wake(tmp_path)["ref_drift_mv"] == pytest.approx(-0.9e-3, rel=1e-3)  # falls 0.9 uV a kick
 
 
 def test_wake_without_ready_fails(tmp_path, grid):

@@ -58,6 +58,18 @@ def test_worst_error_of_either_sign_and_order():
         assert not figures["passed"]
 
 
+def test_ready_threshold_from_the_settled_supply():
+    supply = VDD * np.clip(TIME / 1e-6, 0, 1)  # the first sample is 0 V
+    figures = ramp_check.judge(table(settling(0.0), ready_at=1.5e-6, supply=supply))
+    assert figures["ready_us"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["supply_at_ready_v"] == pytest.approx(VDD)
+
+
+def test_needs_sixty_kicks_after_ready():
+    with pytest.raises(ramp_check.CheckError, match="kicks follow READY, fewer than 60"):
+        ramp_check.judge(table(settling(0.0), ready_at=4.0e-6))
+
+
 def test_ready_never_rises():
     with pytest.raises(ramp_check.CheckError, match="never rises"):
         ramp_check.judge(table(settling(0.0), ready_at=1.0))
@@ -80,16 +92,26 @@ def test_missing_and_garbled_tables(tmp_path):
         ramp_check.read_table(tmp_path / "ramp.txt")
 
 
-def test_dead_sequencer_fails(tmp_path, monkeypatch):
+def fake_ngspice(monkeypatch, status, log):
     class Finished:
-        returncode = 0
+        returncode = status
 
     def run(*args, stdout, **kwargs):
-        stdout.write("Message: d_cosim failed to load simulation binary tafra_seq_cosim.so.\n")
+        stdout.write(log)
         return Finished()
 
     monkeypatch.setattr(ramp_check.subprocess, "run", run)
+
+
+def test_dead_sequencer_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, 0, "Message: d_cosim failed to load simulation binary tafra_seq_cosim.so.\n")
     with pytest.raises(ramp_check.CheckError, match="could not load the sequencer"):
+        ramp_check.simulate(tmp_path)
+
+
+def test_failed_ngspice_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, 1, "Error: no such vector vref\n")
+    with pytest.raises(ramp_check.CheckError, match="ngspice failed"):
         ramp_check.simulate(tmp_path)
 
 

@@ -12,21 +12,28 @@ case $run in
   *) echo "usage: tools/bgr_runs.sh skew|seeds|ratio|groups [samples]" >&2; exit 2 ;;
 esac
 
-for cell in bgr_core bgr_amp bgr_startup vref_filter vref_buf vref_decap; do
-  if [ ! -s build/xschem/$cell.spice ]; then
-    echo "build/xschem/$cell.spice is missing: run make netlist first" >&2
+for file in build/xschem/{bgr_core,bgr_amp,bgr_startup,vref_filter,vref_buf,vref_decap}.spice build/bgr/bgr.spice build/bgr/bgr.gds; do
+  if [ ! -s "$file" ]; then
+    echo "$file is missing: run make all first" >&2
     exit 1
   fi
 done
 
 # SCRATCH COPIES
-# Every variant is simulated in its own copy of the sources and leaf netlists, so the product is never edited.
+# Every variant is simulated in its own copy of the sources, leaf netlists and drawn core, so the product is never edited.
 fresh_copy() {
   local copy=$1
   rm -rf "$copy"
   mkdir -p "$copy/build"
   tar cf - --exclude=./build --exclude=./.git . | tar xf - -C "$copy"
-  cp -r build/xschem "$copy/build/xschem"
+  cp -r build/xschem build/bgr "$copy/build/"
+}
+
+# The core's schematic is joined from the leaf netlists, so it is made again once they are edited.
+rejoin_core() {
+  local copy=$1
+  touch "$copy"/build/xschem/bgr_{core,amp,startup}.spice
+  make -C "$copy" --no-print-directory build/bgr/bgr.spice
 }
 
 # Multiply the w of one instance in a leaf netlist by a factor.
@@ -76,15 +83,48 @@ mkdir -p "$out"
 log=$out/result.log
 : > "$log"
 
-# A missed row is a result to keep, so signoff's exit status is logged rather than fatal.
+# RUNS
+# Every call is logged and the script goes on. It fails at the end if a call ended otherwise than
+# expected (a variant marked miss must miss its row, signoff's status 1), ran fewer simulations than
+# it should, or left one whose log holds no number for the figure (BENCH.NAME).
+calls=0
+failures=0
+
 record() {
-  local folder=$1
-  shift
+  local folder=$1 expect=$2 figure=$3 least=$4
+  shift 4
+  local bench=${figure%%.*} name=${figure#*.} output=$folder/signoff.txt status verdict=ok
+  local simulations=0 valued=0 run
+  calls=$((calls + 1))
+  echo "call $calls: $*" | tee -a "$log"
   set +e
-  (cd "$folder" && "$@") 2>&1 | tee -a "$log"
-  local status=${PIPESTATUS[0]}
+  (cd "$folder" && "$@") 2>&1 | tee "$output"
+  status=${PIPESTATUS[0]}
   set -e
-  echo "exit status $status" | tee -a "$log"
+  cat "$output" >> "$log"
+
+  for run in "$folder"/build/signoff/*.sim."$bench"/spec/"$bench"/*/; do
+    [ -d "$run" ] || continue
+    simulations=$((simulations + 1))
+    if grep -qE "^$name[[:space:]]*=[[:space:]]*-?[0-9]" "$run/run.log" 2>/dev/null; then
+      valued=$((valued + 1))
+    fi
+  done
+
+  if [ "$expect" = pass ] && [ "$status" -ne 0 ]; then
+    verdict="FAILED: signoff's exit status $status"
+  elif [ "$expect" = miss ] && { [ "$status" -ne 1 ] || ! grep -q ", missed" "$output"; }; then
+    verdict="FAILED: exit status $status where a missed row was expected"
+  elif [ "$simulations" -lt "$least" ] || [ "$valued" -ne "$simulations" ]; then
+    verdict="FAILED: $valued of $simulations simulations gave $name, at least $least expected"
+  fi
+  [ "$verdict" = ok ] || failures=$((failures + 1))
+  echo "call $calls: exit status $status, $valued of $simulations simulations gave $name, $verdict" | tee -a "$log"
+}
+
+# A patched schematic netlist cannot change the drawn layout, so the variants run on the schematic core.
+schematic_note() {
+  echo "core: schematic (--schematic), since the variant edits the leaf netlists and the drawn core stays as it is" | tee -a "$log"
 }
 
 case $run in
@@ -95,8 +135,10 @@ case $run in
       copy=$out/m1_$factor
       fresh_copy "$copy"
       scale_width "$copy/build/xschem/bgr_core.spice" XM1 "$factor"
-      echo "M1 width times $factor: $(grep '^XM1 ' "$copy/build/xschem/bgr_core.spice")" | tee -a "$log"
-      record "$copy" signoff sim signoff/tafra.toml startup -j "$cores" --corner tt,slow,fast
+      rejoin_core "$copy"
+      echo "M1 width times $factor: $(grep '^XM1 ' "$copy/build/bgr/bgr.spice")" | tee -a "$log"
+      schematic_note
+      record "$copy" pass startup.vbg_v 6 signoff sim signoff/tafra.toml startup -j "$cores" --corner tt,slow,fast --schematic --samples 0
     done
     ;;
 
@@ -118,7 +160,8 @@ samples = $samples
 at = {ramp = [1.0e-7, 1.0e-3]}
 about = "core output 20 us after a supply ramp, every mismatch sample"
 EOF
-    record "$copy" signoff sim signoff/bgr_seeds.toml startup -j "$cores" --corner tt --samples "$samples"
+    echo "core: extracted from the drawn layout" | tee -a "$log"
+    record "$copy" pass startup.vbg_v $((2 + 2 * samples)) signoff sim signoff/bgr_seeds.toml startup -j "$cores" --corner tt --samples "$samples"
     ;;
 
   # R2: DRIFT WITH THE FIRST-CUT AND THE CHOSEN R2/R1
@@ -132,8 +175,12 @@ EOF
       fresh_copy "$copy"
       factor=$(awk -v ratio="$ratio" -v chosen="$chosen" 'BEGIN { print ratio / chosen }')
       scale_length "$copy/build/xschem/bgr_core.spice" '^XR2[ABCD]$' "$factor"
+      rejoin_core "$copy"
       echo "R2/R1 $ratio (drawn lengths, end resistance left out)" | tee -a "$log"
-      record "$copy" signoff sim signoff/tafra.toml drift -j "$cores" --corner tt,slow,fast
+      schematic_note
+      expect=pass
+      [ "$ratio" = "$chosen" ] || expect=miss
+      record "$copy" "$expect" drift.ppm_per_c 3 signoff sim signoff/tafra.toml drift -j "$cores" --corner tt,slow,fast --schematic
     done
     ;;
 
@@ -149,10 +196,17 @@ EOF
         mos) freeze "$copy" ' npn13G2 '; freeze "$copy" ' rppd '; freeze "$copy" ' cap_cmim ' ;;
         res) freeze "$copy" ' npn13G2 '; freeze "$copy" ' sg13_lv_[np]mos '; freeze "$copy" ' cap_cmim ' ;;
       esac
+      rejoin_core "$copy"
       echo "mismatch on for: $group, $samples samples" | tee -a "$log"
-      record "$copy" signoff sim signoff/tafra.toml mismatch -j "$cores" --corner tt --samples "$samples"
+      schematic_note
+      record "$copy" pass mismatch.vref_v "$samples" signoff sim signoff/tafra.toml mismatch -j "$cores" --corner tt --samples "$samples" --schematic
     done
     ;;
 esac
 
 echo "log: $log"
+if [ "$failures" -ne 0 ]; then
+  echo "$failures of $calls signoff calls failed" | tee -a "$log" >&2
+  exit 1
+fi
+echo "$calls of $calls signoff calls ended as expected" | tee -a "$log"

@@ -4,9 +4,14 @@ from collections import Counter
 from pathlib import Path
 
 MODEL = "npn13g2"
+MULTIPLIERS = ("m", "nx")
 
 
 class Unreadable(Exception):
+    pass
+
+
+class Multiplied(Exception):
     pass
 
 
@@ -42,6 +47,7 @@ def count(text):
         nodes, values = words[1:position], words[position + 1:]
         if not words[0][0] in "xXqQ" or len(nodes) != 4 or any("=" not in value for value in values):
             raise Unreadable(f"line {number}: not an npn13G2 instance with four nodes: {line}")
+        check_single(number, words[0], values)
         collector, base, emitter = (node.lower() for node in nodes[:3])
         if collector == base == emitter:
             continue
@@ -49,6 +55,24 @@ def count(text):
     if not units:
         raise Unreadable("no npn13G2 unit outside the dummies")
     return units
+
+
+def check_single(number, name, values):
+    """Refuse an instance that is not a single unit.
+
+    The kit draws one mismatch sample for each instance, so an instance with m or nx other than 1 is a merged
+    array, which counting it as several units would hide.
+    """
+    for value in values:
+        key, _, setting = value.partition("=")
+        if key.lower() not in MULTIPLIERS:
+            continue
+        try:
+            single = float(setting.strip("'\"{}")) == 1
+        except ValueError:
+            single = False
+        if not single:
+            raise Multiplied(f"line {number}: {name} has {value}, so it is not a single unit")
 
 
 def expectation(text):
@@ -73,6 +97,9 @@ def main(argv=None):
         return 1
     except (Unreadable, UnicodeDecodeError) as error:
         print(f"npn13G2 count: {arguments.netlist} is garbled: {error}")
+        return 1
+    except Multiplied as error:
+        print(f"npn13G2 count: {arguments.netlist} is refused: {error}")
         return 1
 
     expected = dict(arguments.expect)
