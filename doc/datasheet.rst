@@ -74,7 +74,7 @@ Wake-up
 Event                         Time after PD falls (tt)       Note
 ============================  =============================  ===========================
 core_ok rises                 not measured in this run       counting starts two clocks later
-short opens                   3.98 us                        count 68
+short opens                   3.98 us                        count 68, 8 clocks before READY
 READY rises                   4.38 us                        count 76, limit 5 us
 ============================  =============================  ===========================
 
@@ -98,15 +98,15 @@ Characteristics
      - wake
    * - Kick error 40 ns after each 0.5 pF kick at 20 MS/s, against the settled period
      - at most 0.5 mV
-     - 0.025 mV
-     - 0.078 mV
-     - 0.017 mV
+     - 0.012 mV
+     - 0.022 mV
+     - 0.005 mV
      - kick
-   * - Isolated-kick residue 40 ns after the first kick
+   * - Isolated-kick residue 40 ns after the first kick, which follows a dump phase
      - none
-     - -0.107 mV
-     - -0.074 mV
-     - -0.097 mV
+     - -0.121 mV
+     - -0.130 mV
+     - -0.109 mV
      - kick
    * - Supply rejection at VREF, DC to 1 MHz (least, at 1 MHz)
      - at least 26 dB
@@ -140,7 +140,7 @@ Characteristics
      - pd
    * - Drift, box method, -20 to 85 C at 1.2 V
      - at most 60 ppm/C
-     - 7.3 ppm/C
+     - 7.2 ppm/C
      - 13.7 ppm/C
      - 17.5 ppm/C
      - drift
@@ -196,12 +196,12 @@ Characteristics
      - project, at most 1.14 V and at least 1.03 V
      - 1.099, 1.078 V
      - 1.103, 1.082 V
-     - 1.096, 1.075 V
+     - 1.095, 1.075 V
      - trip
    * - VREF at core_ok on a 1 ms supply ramp, against its final value
      - project, at most 0.3 mV
-     - 0.152 mV
-     - 0.169 mV
+     - 0.151 mV
+     - 0.171 mV
      - 0.107 mV
      - supply_ramp
    * - Integrated VREF noise, 1 kHz to 20 MHz, estimated from .noise (stretch)
@@ -210,10 +210,31 @@ Characteristics
      - 93.2 uVrms
      - 121.7 uVrms
      - noise
+   * - Model against transistors, worst VREF difference over an isolated kick's response from 10
+       to 40 ns (model against the extracted core)
+     - at most 0.15 mV
+     - 0.105 mV
+     - 0.083 mV
+     - 0.108 mV
+     - model
+   * - Transistors' largest VREF deviation from 10 to 40 ns after an isolated kick
+     - none
+     - 0.557 mV
+     - 0.431 mV
+     - 0.590 mV
+     - model
+   * - Model SNDR loss of a 10-bit pipeline replay, full-scale tone (model, stretch)
+     - at most 0.5 dB
+     - -0.029 dB
+     - -0.027 dB
+     - -0.023 dB
+     - model
 
-Every figure comes from the clean-clone run of ``.ci/run`` on commit 2bdd92a, with the drawn core
-extracted. The isolated-kick residue, the loop gain, Rz times gm2 and the active power at fast
-are printed by the same benches in that run. The noise figure is an estimate from .noise,
+Every figure comes from the clean-clone run of ``.ci/run`` on commit 2fbedf9, with the drawn core
+extracted, the rows' figures from that run's spec/values.csv. The isolated-kick residue, the
+loop gain, Rz times gm2, the transistors' kick deviation and the active power at fast are printed
+by the same benches in that run. The model's figures come from the model, with its parameters
+taken from that run's own block simulations at each corner. The noise figure is an estimate from .noise,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Power-down current is judged at fast only and active power at tt only, as the specification
@@ -224,7 +245,10 @@ Limits of this cut
 
 - The core loop's phase margin is shown on the core's schematic, because the drawn core joins
   the amplifier output and the gate line in one net and the loop cannot be broken there.
-- The Python model, the logic bench, the reset test and the sequencer's flow are not built.
+- The logic bench, the reset test and the sequencer's flow are not built.
+- The model's SNDR loss reads slightly below zero at every corner. That is below the replay's
+  resolution: a coherent tone's quantization error moves by a few hundredths of a dB with any
+  small change of the transfer.
 - The integrated noise misses the stretch figure of 100 uVrms at tt and fast. The folded
   buffer's top mirror added about 15 uVrms to the core's noise through the filter.
 - The wake bench takes about 20 minutes of CPU at one corner against a 3-minute target.

@@ -487,23 +487,28 @@ script edits copies of the netlists in its own folder under build/, never the pr
   all-on group. The core's leaf netlists hold 145 npn13G2 instances (16 for Q1, 128 for Q2 and
   the detector's replica). On the extracted core CI's mismatch row reads 1.193 % over its own
   40 seeds (clean-clone run of 2bdd92a), so the schematic's 0.97 % is not the product's figure.
-- R5, wake bench at slow. VF minus VBG is 0.147 mV when the short opens and 0.043 mV at READY
-  (0.076 and 0.036 mV at tt, -0.022 and -0.023 mV at fast), against 0.1 mV budgeted for the Cf
-  residue.
-- R6, kick bench. The periodic error is 0.036, 0.098 and 0.027 mV and the isolated-kick residue
-  -0.147, -0.100 and -0.130 mV at tt, slow and fast. A negative residue means VREF is above its
-  pre-kick value 40 ns after the kick.
-- R7, loop bench. The resistor device is in triode at every corner, with Vds below 0.1 uV
-  against an overdrive of 19.5, 13.2 and 31.3 mV at tt, slow and fast, and Rz times gm2 is 51.5,
-  53.5 and 51.5. At slow with 70 pF the phase margin is 76.3 deg.
-- R8, psrr bench. The least rejection from 1 Hz to 1 MHz is 29.2, 28.6 and 29.6 dB at VREF,
-  44.9, 44.3 and 44.5 dB at VF, and 18.0, 16.7 and 19.6 dB at VBG, at tt, slow and fast. The
-  filter removes the core's share, so the buffer sets the figure at 1 MHz.
-- R9, pd bench at fast. With the gate-level sequencer the macro draws 207 nA (VREF at 0 V), 202 nA
-  (0.6 V) and 168 nA (VDD). A run with the d_cosim sequencer in place of the gates gave 196 nA
-  against 199 nA for the gates on the netlist before the input pair change, so the gate-level
-  logic behind its power switch adds only a few nA. Before the switch was added the gates alone
-  drew 318 nA.
+- R5, wake bench. VF minus VBG is 0.097, 0.104 and -0.097 mV when the short opens and 0.044,
+  -0.021 and -0.018 mV at READY at tt, slow and fast (clean-clone CI run of 2fbedf9, extracted
+  core), against 0.1 mV budgeted for the Cf residue. The first cut read 0.147 mV at slow.
+- R6, kick and model benches (clean-clone CI run of 2fbedf9, extracted core). The periodic error
+  is 0.012, 0.022 and 0.005 mV at tt, slow and fast, and the isolated kick, which now follows a
+  dump phase, leaves -0.121, -0.130 and -0.109 mV at 40 ns. A negative residue means VREF is
+  above its pre-kick value 40 ns after the kick. The model's agreement over 10 to 40 ns is 0.105,
+  0.083 and 0.108 mV (section Model).
+- R7, loop bench (clean-clone CI run of 2fbedf9, extracted core). The resistor device is in
+  triode at every corner, with Vds near zero against an overdrive of 16.1, 8.6 and 31.1 mV at
+  tt, slow and fast, and Rz times gm2 is 51.2, 56.3 and 47.3. At slow with 70 pF the phase margin
+  is 60.1 deg.
+- R8, psrr bench (clean-clone CI run of 2fbedf9, extracted core). The least rejection from DC to
+  1 MHz is 32.6, 32.0 and 33.0 dB at VREF, 44.1, 45.4 and 42.5 dB at VF, and 11.4, 11.1 and
+  12.0 dB at VBG, at tt, slow and fast. The filter removes the core's share, so the buffer sets
+  the figure at 1 MHz.
+- R9, pd bench at fast (clean-clone CI run of 2fbedf9, extracted core). With the gate-level
+  sequencer the macro draws 253.9 nA with VREF at 0 V, 247.8 nA at 0.6 V and 223.9 nA at VDD.
+  The side-by-side run with the d_cosim sequencer in place of the gates was made once, on the
+  first cut's schematic (commit bffa721 and before): 196 nA against 199 nA for the gates, so the
+  gate-level logic behind its power switch added only a few nA, and before the switch was added
+  the gates alone drew 318 nA. It was not repeated on the present design.
 - R10 and the second review's slow-ramp case, ``make record-ramp``. The 1 ms ramp takes about
   2.5 hours of CPU for each power-up state, so it was stopped unfinished. A 100 us ramp
   (``make record-ramp RAMP=1e-4``, PD low, clock running, states zeroed, all ones and one
