@@ -76,7 +76,7 @@ layout-png: doc/bgr_layout.png
 # MAIN JOB
 # The wake bench at one corner, its figures and a plot of VREF and READY.
 wake: setup all
-	signoff sim signoff/tafra.toml wake --corner $(CORNER) | tee $(BUILD)/wake_$(CORNER).txt
+	set -o pipefail; signoff sim signoff/tafra.toml wake --corner $(CORNER) | tee $(BUILD)/wake_$(CORNER).txt
 	$(PYTHON) tools/plot_wake.py $(BUILD)/signoff/tafra.sim.wake $(BUILD)/wake_$(CORNER).png
 
 # RECORDED RUNS

@@ -379,6 +379,7 @@ noise, which includes its bias from IBUF, is the largest.
 
 Results of the model bench (``signoff sim signoff/tafra.toml model --corner X``, working tree on
 top of 2d3aaad, drawn core extracted, filter, buffer and decoupling on the schematic). The
+clean-clone CI run of 2fbedf9 printed the same figures to the digits given. The
 transistor figures are from the schematic with the extracted core, the others from the model.
 
 =================================================  =======  =======  =======
