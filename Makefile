@@ -13,8 +13,8 @@ LEAVES := bgr_core bgr_amp bgr_startup vref_filter vref_buf vref_decap
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist logic test pytest signoff wake clean gds extract check-npn layout-png \
-  record-startup-skew record-drift-ratio record-mismatch-terms record-ramp record-mismatch-corners record-crossings record-modes
+.PHONY: all setup netlist logic test pytest signoff wake clean gds extract check-npn datasheet flow \
+  record-startup-skew record-drift-ratio record-mismatch-terms record-ramp record-mismatch-corners record-crossings record-modes record-clock-range
 
 all: netlist logic $(BUILD)/bgr/bgr.spice $(BUILD)/bgr/bgr.gds
 
@@ -68,14 +68,11 @@ $(BUILD)/extracted/bgr.spice: $(BUILD)/bgr/bgr.gds $(BUILD)/bgr/bgr.spice
 check-npn: $(BUILD)/extracted/bgr.spice
 	$(PYTHON) tools/count_npn.py $< --expect va,VSS=16 --expect xcore_ve,VSS=128 --expect xstart_det,VSS=1
 
-doc/bgr_layout.png: $(BUILD)/bgr/bgr.gds tools/layout_png.py
-	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
-
-layout-png: doc/bgr_layout.png
-
 # MAIN JOB
 # The wake bench at one corner, its figures and a plot of VREF and READY.
 wake: setup all
+	@echo "make wake: the wake bench at $(CORNER), the whole macro with the drawn core extracted and the sequencer"
+	@echo "in d_cosim, from PD release to 60 kicks after READY; about 8 minutes on one core"
 	set -o pipefail; signoff sim signoff/tafra.toml wake --corner $(CORNER) | tee $(BUILD)/wake_$(CORNER).txt
 	$(PYTHON) tools/plot_wake.py $(BUILD)/signoff/tafra.sim.wake $(BUILD)/wake_$(CORNER).png
 
@@ -103,6 +100,14 @@ record-mismatch-corners: all
 	signoff sim signoff/tafra.toml startup --corner slow,fast --samples 40 -j $(CORES) | tee $(BUILD)/records/startup_seeds.txt || status=1; \
 	signoff sim signoff/tafra.toml mismatch --corner slow,fast --samples 40 -j $(CORES) | tee $(BUILD)/records/mismatch_corners.txt || status=1; \
 	exit $$status
+
+# The wake at the ends of the clock range, at slow and fast, with the ADC's kicks at 20 MS/s.
+CLOCK_RANGE ?= 18e6,25e6
+
+record-clock-range: all
+	mkdir -p $(BUILD)/records
+	set -o pipefail; signoff sim tools/records.toml wake --corner slow,fast --at clock_frequency=$(CLOCK_RANGE) \
+	  -j $(CORES) | tee $(BUILD)/records/clock_range.txt
 
 # Each block's shortest benches once at the crossed corners of tools/crossings.toml.
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_fastpassive_low_cold,ff_slowpassive_high_hot,sf_low_cold,fs_low_cold,sf_high_hot,fs_high_hot
@@ -146,6 +151,8 @@ pytest: setup all
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: setup all
+	mkdir -p $(BUILD)/signoff && commit=$$(git rev-parse --short HEAD) && changes=$$(git status --porcelain) && \
+	  { echo "commit = $$commit"; echo "tree = $$(test -z "$$changes" && echo clean || echo modified)"; for config in $(SIGNOFF_CONFIGS); do echo "command = signoff run $$config"; done; } >$(BUILD)/signoff/run.txt
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config >$(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & \
@@ -157,11 +164,21 @@ signoff: setup all
 test: setup all
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory datasheet
 	@echo '--- signoff/pending: open items ---'
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 clean:
 	rm -rf $(BUILD) spec
+
+# DATASHEET
+# The table and plots of a finished sign-off run, from its folder alone.
+SIGNOFF_RUN ?= $(BUILD)/signoff
+
+datasheet: setup
+	mkdir -p $(BUILD)/datasheet
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(SIGNOFF_RUN)/bgr/cells/bgr/flat.gds $(BUILD)/datasheet/bgr_layout.png
+	$(PYTHON) tools/datasheet.py --run $(SIGNOFF_RUN) --layout $(BUILD)/datasheet/bgr_layout.png
 
 # LOGIC
 COSIM := $(BUILD)/cosim
@@ -188,3 +205,8 @@ $(GATES)/tafra_seq_gates.spice: $(GATES)/tafra_seq_gates.v tools/gates2spice.py
 
 $(COSIM) $(GATES):
 	mkdir -p $@
+
+# FLOW
+# The sequencer through the kit's stock OpenROAD flow, from its RTL to the routed design.
+flow:
+	$(PYTHON) flow/run.py $(BUILD)/flow

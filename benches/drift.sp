@@ -30,6 +30,7 @@ let ppm_per_c = (vecmax(vref) - vecmin(vref)) / (mean(vref) * span) * 1e6
 let vbg_ppm_per_c = (vecmax(vbg) - vecmin(vbg)) / (mean(vbg) * span) * 1e6
 let vref_mean_v = mean(vref)
 let vbg_mean_v = mean(vbg)
+wrdata drift.txt vref vbg
 print ppm_per_c vbg_ppm_per_c vref_mean_v vbg_mean_v
 .endc
 

@@ -26,6 +26,7 @@ ac dec 20 1 1meg
 let vref_db = -db(v(vref)/v(vdd))
 let vbg_db = -db(v(xdut.vbg)/v(vdd))
 let vf_db = -db(v(xdut.vf)/v(vdd))
+wrdata psrr.txt vref_db vf_db vbg_db
 let worst_db = vecmin(vref_db)
 let vbg_worst_db = vecmin(vbg_db)
 let vf_worst_db = vecmin(vf_db)

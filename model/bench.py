@@ -175,12 +175,14 @@ def tree():
     return f"the working tree on top of {commit}" if changes else f"commit {commit}"
 
 
-def write_case(folder, corner, kick_time, deviation, parameters):
+def write_case(folder, corner, kick_time, deviation, parameters, predicted):
     origin = f"# Written by model/bench.py at {corner} from {tree()}"
     grid = np.linspace(*CASE_SPAN, round((CASE_SPAN[1] - CASE_SPAN[0]) / STEP) + 1)
     response = np.column_stack([grid, np.interp(grid, kick_time, deviation)])
     np.savetxt(folder / "model_case_kick.txt", response, fmt="%.6e",
                header=f"{origin[2:]}: transistor kick response\ntime_s deviation_v")
+    np.savetxt(folder / "model_kick_prediction.txt", np.column_stack([grid, predicted(grid)]), fmt="%.6e",
+               header=f"{origin[2:]}: model kick response\ntime_s deviation_v")
     lines = [origin + ": block parameters of the same run"]
     lines += [f"{name} = {value:.9e}" for name, value in parameters.items()]
     (folder / "model_case_buffer.txt").write_text("\n".join(lines) + "\n")
@@ -238,7 +240,7 @@ def run(folder, header, netlist, corner):
     figures["tran_peak_mv"] = 1e3 * np.max(np.abs(transistors))
     figures["tran_drop_mv"] = -1e3 * np.min(deviation[(kick_time > 0) & (kick_time < WINDOW[0])])
     write_case(folder, corner, kick_time, deviation,
-               {**asdict(model), "vref": vref, "capacitance": capacitance, "phase": phase})
+               {**asdict(model), "vref": vref, "capacitance": capacitance, "phase": phase}, predicted)
 
     # NOISE
     log = simulate("model_noise", folder, header, netlist)
