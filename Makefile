@@ -13,7 +13,7 @@ LEAVES := bgr_core bgr_amp bgr_startup vref_filter vref_buf vref_decap
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all setup netlist logic test pytest signoff wake clean gds extract check-npn datasheet flow \
+.PHONY: all setup netlist logic test pytest signoff wake clean gds extract check-npn datasheet flow wake-notice \
   record-startup-skew record-drift-ratio record-mismatch-terms record-ramp record-mismatch-corners record-crossings record-modes record-clock-range
 
 all: netlist logic $(BUILD)/bgr/bgr.spice $(BUILD)/bgr/bgr.gds
@@ -70,11 +70,13 @@ check-npn: $(BUILD)/extracted/bgr.spice
 
 # MAIN JOB
 # The wake bench at one corner, its figures and a plot of VREF and READY.
-wake: setup all
-	@echo "make wake: the wake bench at $(CORNER), the whole macro with the drawn core extracted and the sequencer"
-	@echo "in d_cosim, from PD release to 60 kicks after READY; about 8 minutes on one core"
+wake: wake-notice setup all
 	set -o pipefail; signoff sim signoff/tafra.toml wake --corner $(CORNER) | tee $(BUILD)/wake_$(CORNER).txt
 	$(PYTHON) tools/plot_wake.py $(BUILD)/signoff/tafra.sim.wake $(BUILD)/wake_$(CORNER).png
+
+wake-notice:
+	@echo "make wake: the wake bench at $(CORNER), the whole macro with the drawn core extracted and the sequencer"
+	@echo "in d_cosim, from PD release to 60 kicks after READY; about 8 minutes on one core, most of it the bench"
 
 # RECORDED RUNS
 # Longer sweeps of the design review, run by hand; their results are kept in doc/design_notes.rst.

@@ -144,13 +144,24 @@ more than 5 us after the release. The wake bench runs at 20 MHz alone.
 If CLK stops during a wake, the counter stops with it. The short keeps its state, READY stays
 low, and counting resumes where it stopped when the clock returns. Once READY is high the NAND
 gate holds the sequencer's clock off, so CLK has no effect on the macro until the next power-down.
-This follows from the RTL, and no bench stops the clock yet.
+The logic bench stops the clock for 10 us at three points of a wake (1, 40 and 77 edges after
+the release) and finds READY low throughout and the count resumed with the clock.
 
-.. note::
+CLK may run from 18 to 25 MHz. At both ends, with the ADC's kicks kept at 20 MS/s, both wake
+rows are met at slow and fast (``make record-clock-range``, extracted core, commit ec49255):
 
-   The wake runs at other clock frequencies are not recorded yet. The lowest and highest clock
-   frequency at which both wake rows are met, with the runs and commit that give them, go in
-   this paragraph.
+=========  ======  ==============  ===========  =====================
+Clock      Corner  READY (us)      Hold (mV)    VF minus VBG at open
+=========  ======  ==============  ===========  =====================
+18 MHz     slow    4.884           0.046        0.096 mV
+18 MHz     fast    4.717           0.284        -0.287 mV
+25 MHz     slow    3.660           0.170        0.073 mV
+25 MHz     fast    3.500           0.393        -0.313 mV
+=========  ======  ==============  ===========  =====================
+
+At 18 MHz READY at slow is 0.12 us inside its limit, so the lower end has little room. At
+25 MHz the hold at fast is 0.393 mV against 0.5 mV, and it grows with the clock. The typical
+corner was not run at either end.
 
 Results
 -------
@@ -257,8 +268,7 @@ Limits of this cut
 
 - The core loop's phase margin is shown on the core's schematic, because the drawn core joins
   the amplifier output and the gate line in one net and the loop cannot be broken there.
-- The logic bench, the reset test and the sequencer's flow are not built yet.
-- The wake bench takes about 20 minutes of CPU at one corner against a 3-minute target.
+- The wake bench takes 7 to 8 minutes of CPU at one corner against the project's 3-minute target.
 - The wake hold is met at the eight crossings that give a figure, with the least margin at ff MOS
   with wcs passives, 1.32 V, 85 C (0.443 mV, ``make record-crossings``, extracted core, commit
   2bdd92a).

@@ -307,6 +307,37 @@ Sequencer and top level
   100 ns. With VBG at 0 V in power-down the pd bench's second operating point failed with KLU,
   so that bench now runs the default sparse solver (254 nA at fast, as before). The wake bench at
   slow reads READY 4.23 us and a hold of 0.055 mV, as before.
+- The reset test first started one sequencer released from before time zero, with no clear
+  ever applied. Its flops stay unknown in Icarus, and so do both outputs, until the first PD
+  pulse (12038 unknown outputs from 0.001 to 6009 ns, ``bash tools/logic_bench.sh reset``, RTL,
+  commit ec49255). The sequencer has no state without a clear, and the macro
+  always gives one, because core_ok is low while the sequencer's switched supply comes up. The
+  specification's start released at time zero is now a clear applied and released within time
+  zero, and it gives no unknown output. The start that is never cleared stays in the test,
+  counted apart as never_cleared_unknown, and is on the open list.
+- The logic bench's release case finds the short open on the 70th and READY on the 78th clock
+  edge after the release (two to fill the synchroniser, then counts 68 and 76). In the macro these
+  are falling edges of CLK. At 20 MHz with the release 10 ns after an edge, the short opens
+  3.49 us and READY rises 3.89 us after the release. A clock stopped for 10 us at edges 1, 40 and
+  77 leaves READY low, and the count resumes with the clock.
+- The logic bench misses two broken copies of the RTL in which READY or the short is no longer
+  gated by the clear, because in Icarus the asynchronous clear empties the flops in the same
+  instant. The reset test's starts held from before time zero catch both (128 unknown outputs
+  each, scratch copies on top of 8dd3d90), since only that gating defines the outputs there before a clock edge.
+- Clock range. The wake bench's macro clock now has its own source, so that ``make
+  record-clock-range`` can move it while the ADC's kicks stay at 20 MS/s, and the run ends as much
+  later as READY does. At first that source stayed in the reference run too: at 18 and 25 MHz its
+  edges, out of step with the kicks, left the reference's last five kicks 7 to 13 uV apart, so the
+  reference never counted as settled and no run gave a figure. The reference has no macro clock
+  now. The first 18 MHz run at slow also ended with 57 kicks after READY, before the run's end
+  followed the clock. On ec49255 (extracted core) READY reads 4.884 and 4.717 us at 18 MHz and
+  3.660 and 3.500 us at 25 MHz at slow and fast, and the hold 0.046, 0.284, 0.170 and 0.393 mV,
+  so the datasheet gives 18 to 25 MHz.
+- The flow's stock power grid stops with PDN-0185 on a core narrower than about 54 um, so the
+  sequencer's core is 60 by 60.48 um at 28 % utilisation. Fill cells are placed before detailed
+  routing, so that the router's violation count covers them. The flow synthesises the RTL itself
+  (the same slang front end as ``rtl/synth.ys``); both netlists hold 11 flops, with different
+  gates.
 
 Benches and measurements
 ------------------------
@@ -343,6 +374,34 @@ Benches and measurements
   -0.121 mV, and the periodic figure reads 0.012 mV against 0.025 mV before. The partial first
   kick is the likely cause of the difference; this was not checked further.
   The run took 3.8 minutes of CPU.
+- CI time of the three longest benches. In the CI run of 2fbedf9 the wake bench at tt took
+  27,471 time points over 8 us: about 120 a clock period before READY and 237 after it, when
+  the kicks run. On 1.5 us of that deck at tt (scratch copies of the run's folder, extracted
+  core) the transient took 83 s of CPU, 44 s with CLK held still, 63 s with the kick and dump
+  phases held, and 50 s at reltol 1e-3. The clock's edges through the bridges and kit gates thus
+  set about half the time points before READY and the ADC's phases a quarter. The pd bench spends
+  four fifths of its time loading the devices (2,400 time points and 6,460 iterations a 3 us
+  transient), so KLU gained only 5 %.
+- The wake, kick and pd benches now run at ngspice's default reltol of 1e-3 instead of the
+  configuration's 1e-4. On the same folders (CI run of 2fbedf9, extracted core, run side by side
+  on 8 cores) CPU fell from 760 to 420 s for the wake at tt, from 290 to 168 s for the kick at tt
+  and from 362 to 287 s for pd at fast. The figures moved by at most 0.8 % of their limits:
+
+  ============================  ==============================  ==============================
+  Figure                        reltol 1e-4 (tt / slow / fast)  reltol 1e-3 (tt / slow / fast)
+  ============================  ==============================  ==============================
+  wake_hold, mV                 0.1400 / 0.0246 / 0.2864        0.1392 / 0.0234 / 0.2869
+  wake_ready, us                4.37503 / 4.42517 / 4.27491     4.37502 / 4.42518 / 4.27492
+  active_power, mW (tt)         0.80800                         0.80784
+  function, V                   0.60019 / 0.60236 / 0.59755     0.60019 / 0.60237 / 0.59756
+  kick_settling, mV             0.0121 / 0.0217 / 0.0055        0.0128 / 0.0220 / 0.0078
+  first kick residue, mV        -0.1207 / -0.1299 / -0.1090     -0.1204 / -0.1285 / -0.1089
+  powerdown_current, nA (fast)  253.9                           257.8
+  ============================  ==============================  ==============================
+
+  The largest moves are the power-down current (3.9 nA, 0.8 % of 500 nA) and the kick at fast
+  (2.4 uV, 0.5 % of 0.5 mV). The wake bench still takes about 7 minutes of CPU a corner against
+  the project's 3-minute target.
 
 Model
 -----
@@ -622,14 +681,14 @@ fast    80 of 80 start, 0.582 to 0.617 V            1.34 % (8.00 mV), missed
   on other devices, and this was not resolved further.
 - Three attempts, extracted core, 40 seeds at fast, on copies of the circuit of 9014bbe:
 
-  ==  ==========================================================  =================================
-  #   Change                                                      VREF sigma over mean at fast
-  ==  ==========================================================  =================================
-  1   buffer top mirror M8, M9 at four times the area (72/0.6 um)  1.27 %, VBG 7.21 mV as before
-  2   1, Q2 of 256 units and R1 lengthened by 4/3                  0.90 % (0.80 % at tt), buffer
-                                                                   phase margin 51.7 deg at 70 pF
-  3   2, with the top mirror at twice the area (51/0.42 um)        0.92 %, phase margin 57.2 deg
-  ==  ==========================================================  =================================
+  ==  ===========================================================  =================================
+  #   Change                                                       VREF sigma over mean at fast
+  ==  ===========================================================  =================================
+  1   buffer top mirror M8, M9 at four times the area (72/0.6 um)   1.27 %, VBG 7.21 mV as before
+  2   1, Q2 of 256 units and R1 lengthened by 4/3                   0.90 % (0.80 % at tt), buffer
+                                                                    phase margin 51.7 deg at 70 pF
+  3   2, with the top mirror at twice the area (51/0.42 um)         0.92 %, phase margin 57.2 deg
+  ==  ===========================================================  =================================
 
   Only the first keeps the specification's 1:8 ratio and the 12 by 12 array of the drawn core,
   and it still misses, so none is kept. Within those bounds the HBT term, set by Q1's 16 units,
@@ -772,19 +831,19 @@ fs, 1.32 V, 85 C          64.9      1.100, 1.079   63.5            31.2       0.
 - The wake bench at the crossings (same command with wake, commit d33ae89, twice the time-out,
   counts 64 and 72):
 
-  ========================  ===========  ===========  ================================
-  Crossing                  READY (us)   Hold (mV)    VF minus VBG at open, READY (mV)
-  ========================  ===========  ===========  ================================
-  ss, 1.14 V, 85 C, wcs     4.43         0.189        0.016, -0.119
-  ff, 1.14 V, 85 C, bcs     4.17         0.447        0.022, 0.062
-  ff, 1.32 V, -20 C, bcs    3.97         0.219        0.033, 0.039
-  ss, bcs, 1.14 V, -20 C    no value     no value     reference did not converge
-  ff, wcs, 1.32 V, 85 C     4.12         0.559 (miss) -0.172, 0.141
-  sf, 1.14 V, -20 C         4.13         0.249        0.080, 0.172
-  fs, 1.14 V, -20 C         4.13         0.073        0.108, -0.030
-  sf, 1.32 V, 85 C          no value     no value     reference did not converge
-  fs, 1.32 V, 85 C          4.17         0.188        0.063, -0.015
-  ========================  ===========  ===========  ================================
+  ========================  ===========  ============  ================================
+  Crossing                  READY (us)   Hold (mV)     VF minus VBG at open, READY (mV)
+  ========================  ===========  ============  ================================
+  ss, 1.14 V, 85 C, wcs     4.43         0.189         0.016, -0.119
+  ff, 1.14 V, 85 C, bcs     4.17         0.447         0.022, 0.062
+  ff, 1.32 V, -20 C, bcs    3.97         0.219         0.033, 0.039
+  ss, bcs, 1.14 V, -20 C    no value     no value      reference did not converge
+  ff, wcs, 1.32 V, 85 C     4.12         0.559 (miss)  -0.172, 0.141
+  sf, 1.14 V, -20 C         4.13         0.249         0.080, 0.172
+  fs, 1.14 V, -20 C         4.13         0.073         0.108, -0.030
+  sf, 1.32 V, 85 C          no value     no value      reference did not converge
+  fs, 1.32 V, 85 C          4.17         0.188         0.063, -0.015
+  ========================  ===========  ============  ================================
 
   The hold missed 0.5 mV at ff MOS with wcs passives, 1.32 V, 85 C. A copy of that run with VBG
   and VF saved showed two terms. VBG was still falling on a tail of about 0.6 us (R3 times Cf

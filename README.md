@@ -90,8 +90,18 @@ The planted faults are caught in the same run: the start-up gate (`tests/faults/
 in the schematic and the layout) fails the startup row, the buffer's nulling resistor sized for
 about 400 pF (`tests/faults/nulling_resistor.patch`) fails the buffer phase margin and the
 model's agreement row at every corner, one Q2 emitter left open (`tests/faults/q2_emitter.patch`)
-fails LVS, and one Q2 unit wired as a dummy (`tests/faults/q2_dummy.patch`) fails the project's
-own npn count (`make check-npn`).
+fails LVS, one Q2 unit wired as a dummy (`tests/faults/q2_dummy.patch`) fails the project's
+own npn count (`make check-npn`), and READY raised one count before the short opens
+(`tests/faults/ready_early.patch`) fails the logic bench.
+
+The sequencer has one RTL source, `rtl/tafra_seq.sv`, and each bench runs one view of it. The
+logic bench and the reset test run the RTL in Icarus (`bash tools/logic_bench.sh logic` and
+`reset`). The wake bench and the recorded mode-change and ramp runs compile the RTL with
+Verilator and run it inside ngspice through d_cosim. The pd bench runs the gate netlist that
+Yosys maps onto the kit's standard cells (`rtl/synth.ys`). The flow bench (`make flow`) takes the
+RTL through the kit's stock OpenROAD flow, with the flow's own synthesis, and reads the worst
+setup and hold slack at its slow and fast corners and the detailed router's violation count
+from the flow's reports.
 
 ![Wake-up at the three corners, from make datasheet](doc/datasheet_wake.png)
 
@@ -106,7 +116,8 @@ run's folder, which must hold `run.txt`, `tafra/` and `bgr/`.
 ## Using it
 
 The project needs the EDA tools of this machine's image on PATH (ngspice 45 with d_cosim,
-xschem, Verilator, Yosys, Icarus Verilog), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
+xschem, Magic, KLayout, Verilator, Yosys, Icarus Verilog, OpenROAD with its flow scripts under
+`FLOW_HOME`), the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
 the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failure is on the list of open items, `signoff/pending`.
 
@@ -114,18 +125,18 @@ Two commands set up a fresh machine and use it:
 
 ```
 make wake     # main job: the wake bench at the typical corner, its figures and build/wake_tt.png
-make test     # builds everything, runs signoff on each configuration and the project's own tests
+make test     # builds everything, runs signoff on each configuration, the project's own tests and make datasheet
 ```
 
 Both install what they need first (`tools/setup.sh`: Debian's make and patch, and the Python
 packages of `requirements.txt`). `CORNER=slow make wake` runs another corner. `.ci/run` calls
 `make test`.
 
-The wake bench takes about 20 minutes of CPU at one corner with the extracted core, against a
-target of 3 minutes (measured on earlier commits; not timed again here). The two sign-off
-configurations run side by side. The clean-clone run of `.ci/run` with an empty HOME on 8 cores
-took 1524 s (25.4 minutes) on commit 2fbedf9, alone, with the model bench and the
-nulling-resistor faults included.
+`make wake` took 481 s (8.0 minutes) on a fresh clone of ec49255 with an empty HOME and the
+tools of this machine already installed, four other simulations running beside it; the bench
+itself, at reltol 1e-3, is most of that. The two sign-off configurations run side by side.
+The clean-clone run of `.ci/run` with an empty HOME on 8 cores took 1524 s (25.4 minutes) on
+commit 2fbedf9, before the logic benches, the flow and the datasheet were added.
 
 ## Layout of the repository
 
@@ -135,7 +146,8 @@ nulling-resistor faults included.
 | `layout/` | the Magic Tcl script that draws bgr, and the step that marks its rppd for LVS |
 | `spice/` | hand-written levels above them: bgr, tafra_analog, tafra, and the sequencer's d_cosim view |
 | `rtl/` | the sequencer, its d_cosim wrapper and its synthesis script |
-| `benches/` | ngspice testbenches, one per figure group |
+| `benches/` | ngspice testbenches, one per figure group, and the sequencer's SystemVerilog benches in `benches/logic/` |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that reads its reports |
 | `model/` | the Python model: the buffer's loop, kick response and noise, the pipeline replay, and the model's command bench |
 | `tools/` | measurement, netlist and layout scripts, the recorded runs of the design review, and the crossed-corner and record configurations |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
