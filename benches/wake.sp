@@ -64,11 +64,14 @@ tran 5n $&stop uic
 wrdata wake.txt v(vref) v(ready) v(pd) v(phk) v(vdd) i(vdd)
 
 * FILTER RESIDUE
+* VF swings by a few tenths of a mV within nanoseconds as the short opens, so a reading at that
+* instant depends on the time steps. The residue is read 100 ns later, long before Rf Cf moves it.
 let half = v(vdd)[0] / 2
 let vf_error = v(xdut.xana.vf) - v(xdut.xana.vbg)
 meas tran t_open when v(xdut.fshort)=$&half fall=1
 meas tran t_ready when v(ready)=$&half rise=1
-meas tran vf_err_open find vf_error at=$&t_open
+let t_residue = t_open + 100e-9
+meas tran vf_err_open find vf_error at=$&t_residue
 meas tran vf_err_ready find vf_error at=$&t_ready
 let vf_err_open_mv = vf_err_open * 1e3
 let vf_err_ready_mv = vf_err_ready * 1e3

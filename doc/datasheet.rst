@@ -99,7 +99,7 @@ scratch runs made while designing, on the schematic, unless a run is named.
   follow VDD. The output stage is a PMOS common source (56 um by 0.16 um) with an NMOS sink, and
   Cc is 1.8 pF of cap_cmim. The nulling resistor is an NMOS in triode between the first-stage
   output and Cc. Its gate comes from an NMOS diode stacked on the output PMOS's gate, so Rz
-  follows 1/gm2. In the loop bench of the CI run of 2fbedf9 (extracted core) the DC loop gain is
+  follows 1/gm2. In the loop bench of the CI run of b0b5876 (extracted core) the DC loop gain is
   67 to 72 dB and Rz times gm2 is 47 to 56 over the three corners.
 - **Decoupling.** Twelve cap_cmim units of 74.48 um square, 100 pF in 66,600 um2.
 - **Sequencer.** tafra_seq, in SystemVerilog. PD or a low core_ok resets it asynchronously. A
@@ -179,7 +179,10 @@ the least and greatest over all corners, and the source:
 - **model:** the Python model (``model/``), with every parameter read at the same corner from
   operating points and AC runs of the macro. The agreement row compares it with the extracted
   core's kick response from 10 to 40 ns after one isolated kick.
-- **RTL** and **routed netlist:** the sequencer's rows, which are pending.
+- **RTL** and **routed netlist:** the logic bench and the reset test run the sequencer's RTL
+  in Icarus, once. The flow rows come from the kit's stock OpenROAD flow, run once, and give
+  the worst of its slow and fast Liberty corners with a 5 % derate, so their one column is not
+  the tt corner.
 
 A row on the open list (signoff/pending) reads pending, and a row whose figure is not in the
 run reads not measured. Power-down current is judged at fast and active power at tt, as the

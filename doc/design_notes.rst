@@ -402,6 +402,19 @@ Benches and measurements
   The largest moves are the power-down current (3.9 nA, 0.8 % of 500 nA) and the kick at fast
   (2.4 uV, 0.5 % of 0.5 mV). The wake bench still takes about 7 minutes of CPU a corner against
   the project's 3-minute target.
+- The wake bench's VF minus VBG at the instant the short opens read 0.098 and -0.102 mV at tt and
+  fast at reltol 1e-4, and 0.055 and -0.286 mV at 1e-3 (scratch copies of the wake folders of the
+  CI run of b0b5876, extracted core). 1, 5, 20 and 100 ns later the two tolerances agreed within
+  8 uV, and within 1 uV at 100 ns: VF swings by up to 0.25 mV within nanoseconds as the switch
+  opens, so the reading at the crossing depends on where the time steps fall. The bench now reads
+  the residue 100 ns after the short opens (0.037 and -0.013 mV at tt and fast at both
+  tolerances), long before Rf Cf moves it. The hold and READY figures did not move.
+- The clean-clone CI run of b0b5876 took 1372 s on 8 cores against 1524 s for 2fbedf9, with the
+  logic benches, the flow (99 s) and the datasheet added. Its wake runs took 578, 534 and 627 s
+  at tt, slow and fast, the kick runs 274, 232 and 292 s and the pd run 405 s (wall, eight jobs
+  on 8 cores), against 871, 938 and 978 s, 360, 376 and 398 s and 438 s in the run of 2fbedf9.
+  Its figures moved from that run's by at most 0.79 % of their limits (the power-down current,
+  253.9 to 257.8 nA), as in the table above.
 
 Model
 -----

@@ -62,8 +62,8 @@ First review
        constants of (R3 + Ron) Cf at slow, with READY at count 60. The extracted core's start-up
        overshoot and the input pair's gate current through Rf moved them to counts 68 and 76
        (design notes, drawn core and sequencer).
-     - wake_hold row at every corner; the wake bench also prints the VF error when the short
-       opens and at READY (vf_err_open, vf_err_ready)
+     - wake_hold row at every corner; the wake bench also prints the VF error 100 ns after the
+       short opens and at READY (vf_err_open, vf_err_ready)
    * - R6
      - Pole-zero cancellation leaves the output pole in the output impedance, so an isolated kick
        leaves about 0.2 mV at 40 ns. The periodic figure cannot see it, and a nulling resistor
