@@ -99,7 +99,7 @@ scratch runs made while designing, on the schematic, unless a run is named.
   follow VDD. The output stage is a PMOS common source (56 um by 0.16 um) with an NMOS sink, and
   Cc is 1.8 pF of cap_cmim. The nulling resistor is an NMOS in triode between the first-stage
   output and Cc. Its gate comes from an NMOS diode stacked on the output PMOS's gate, so Rz
-  follows 1/gm2. In the loop bench of the CI run of b0b5876 (extracted core) the DC loop gain is
+  follows 1/gm2. In the loop bench of the CI run of 51fa5fb (extracted core) the DC loop gain is
   67 to 72 dB and Rz times gm2 is 47 to 56 over the three corners.
 - **Decoupling.** Twelve cap_cmim units of 74.48 um square, 100 pF in 66,600 um2.
 - **Sequencer.** tafra_seq, in SystemVerilog. PD or a low core_ok resets it asynchronously. A

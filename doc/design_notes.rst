@@ -414,7 +414,8 @@ Benches and measurements
   at tt, slow and fast, the kick runs 274, 232 and 292 s and the pd run 405 s (wall, eight jobs
   on 8 cores), against 871, 938 and 978 s, 360, 376 and 398 s and 438 s in the run of 2fbedf9.
   Its figures moved from that run's by at most 0.79 % of their limits (the power-down current,
-  253.9 to 257.8 nA), as in the table above.
+  253.9 to 257.8 nA), as in the table above. The run of 51fa5fb, which only moved the residue's
+  reading, took 1325 s and gave the same figure in every row.
 
 Model
 -----
@@ -560,12 +561,13 @@ script edits copies of the netlists in its own folder under build/, never the pr
   all-on group. The core's leaf netlists hold 145 npn13G2 instances (16 for Q1, 128 for Q2 and
   the detector's replica). On the extracted core CI's mismatch row reads 1.193 % over its own
   40 seeds (clean-clone run of 2bdd92a), so the schematic's 0.97 % is not the product's figure.
-- R5, wake bench. VF minus VBG is 0.097, 0.104 and -0.097 mV when the short opens and 0.044,
-  -0.021 and -0.018 mV at READY at tt, slow and fast (clean-clone CI run of 2fbedf9, extracted
-  core), against 0.1 mV budgeted for the Cf residue. The first cut read 0.147 mV at slow.
-- R6, kick and model benches (clean-clone CI run of 2fbedf9, extracted core). The periodic error
-  is 0.012, 0.022 and 0.005 mV at tt, slow and fast, and the isolated kick, which now follows a
-  dump phase, leaves -0.121, -0.130 and -0.109 mV at 40 ns. A negative residue means VREF is
+- R5, wake bench. VF minus VBG is 0.037, -0.007 and -0.012 mV 100 ns after the short opens and
+  0.043, -0.021 and -0.017 mV at READY at tt, slow and fast (clean-clone CI run of 51fa5fb,
+  extracted core), against 0.1 mV budgeted for the Cf residue. The first cut read 0.147 mV at
+  slow, at the instant the short opened.
+- R6, kick and model benches (clean-clone CI run of 51fa5fb, extracted core). The periodic error
+  is 0.013, 0.022 and 0.008 mV at tt, slow and fast, and the isolated kick, which now follows a
+  dump phase, leaves -0.120, -0.128 and -0.109 mV at 40 ns. A negative residue means VREF is
   above its pre-kick value 40 ns after the kick. The model's agreement over 10 to 40 ns is 0.105,
   0.083 and 0.108 mV (section Model).
 - R7, loop bench (clean-clone CI run of 2fbedf9, extracted core). The resistor device is in
@@ -576,8 +578,8 @@ script edits copies of the netlists in its own folder under build/, never the pr
   1 MHz is 32.6, 32.0 and 33.0 dB at VREF, 44.1, 45.4 and 42.5 dB at VF, and 11.4, 11.1 and
   12.0 dB at VBG, at tt, slow and fast. The filter removes the core's share, so the buffer sets
   the figure at 1 MHz.
-- R9, pd bench at fast (clean-clone CI run of 2fbedf9, extracted core). With the gate-level
-  sequencer the macro draws 253.9 nA with VREF at 0 V, 247.8 nA at 0.6 V and 223.9 nA at VDD.
+- R9, pd bench at fast (clean-clone CI run of 51fa5fb, extracted core). With the gate-level
+  sequencer the macro draws 257.8 nA with VREF at 0 V, 251.8 nA at 0.6 V and 227.9 nA at VDD.
   The side-by-side run with the d_cosim sequencer in place of the gates was made once, on the
   first cut's schematic (commit bffa721 and before): 196 nA against 199 nA for the gates, so the
   gate-level logic behind its power switch added only a few nA, and before the switch was added
