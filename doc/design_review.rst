@@ -104,8 +104,9 @@ First review
        rises as a pure timer even when the core is stuck.
      - erodes margin
      - A low core_ok holds the sequencer in reset.
-     - the 100 us ramp with zeroed states (``make record-ramp``, design notes); the 1 ms ramp
-       with randomised states was never run to its end and is listed in signoff/pending
+     - logic_bench row (core_ok low at every count from 0 to 82, RTL in Icarus, CI run of
+       51fa5fb); the 100 us ramp with zeroed states (``make record-ramp``, design notes); the 1 ms
+       ramp with randomised states was never run to its end and is listed in signoff/pending
        (record_ramp_1ms_states)
 
 Review of the wake bench
